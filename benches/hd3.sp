@@ -1,5 +1,6 @@
 illtrim hd3 of one channel at code 32, 1 MHz at 0.8 Vpp differential output
 .include $ROOT/cells/filter_iq.sp
+.include $ROOT/benches/loads.sp
 
 * 0.4 V peak out over the 8 dB passband gain
 .param ftone=1e6 apeak={0.4/2.512/2}
@@ -8,11 +9,7 @@ vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.65
 rvcm vcm_src vcm 50
 
-xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
-xd6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd7 ib7 ib7 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd8 ib8 ib8 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd9 ib9 ib9 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 bias_four_spare
 
 * code 32
 vb0 b0 0 0
@@ -34,12 +31,8 @@ xfilt vdd 0 vcm inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q ib0 ib1 ib2 
 + b0 b1 b2 b3 b4 b5 filter_iq
 
 * adc input
-cl_pi outp_i 0 1p
-cl_ni outn_i 0 1p
-rl_i outp_i outn_i 20k
-cl_pq outp_q 0 1p
-cl_nq outn_q 0 1p
-rl_q outp_q outn_q 20k
+xload_i outp_i outn_i 0 adc_load
+xload_q outp_q outn_q 0 adc_load
 
 .control
 set num_threads=1

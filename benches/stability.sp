@@ -27,7 +27,7 @@ xr a b vss rppd w=1u l=19.2u b=0
 iref vdd ibias dc 10u
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator_core
+xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
 xprobe drivep driven outp outn probe v={v} i={i}
 .nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
 .nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
@@ -48,7 +48,7 @@ xr2n outn vcm 0 unit
 iref vdd ibias dc 10u
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator_core
+xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
 xprobe drivep driven outp outn probe v={v} i={i}
 .nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
 .nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
@@ -71,7 +71,7 @@ xr3n outn vcm 0 unit
 iref vdd ibias dc 10u
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator_core
+xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
 xprobe drivep driven outp outn probe v={v} i={i}
 .nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
 .nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
@@ -96,7 +96,7 @@ rdcn sumn outp 100k
 iref vdd ibias dc 10u
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5 integrator_core
+xint vdd 0 ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5 integrator
 xprobe drivep driven outp outn probe v={v} i={i}
 .nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
 .nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}

@@ -1,50 +1,46 @@
 bias start-up from a supply ramp and from the zero-current state
 
+.include $ROOT/benches/loads.sp
+
+* bias with every output on a diode load, the first through a current probe
+.subckt loaded_bias vdd vss
+xbias vdd vss out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 bias
+vprobe out0 load0 0
+xl0 load0 vss bias_load
+xl1 out1 vss bias_load
+xl2 out2 vss bias_load
+xl3 out3 vss bias_load
+xl4 out4 vss bias_load
+xl5 out5 vss bias_load
+xl6 out6 vss bias_load
+xl7 out7 vss bias_load
+xl8 out8 vss bias_load
+xl9 out9 vss bias_load
+.ends
+
 * supply ramp, live at dc
 vramp vdd_ramp 0 dc {vdd} pwl(0 0 1u {vdd})
-xramp vdd_ramp 0 ramp0 ramp1 ramp2 ramp3 ramp4 ramp5 ramp6 ramp7 ramp8 ramp9 bias
-vprobe_ramp ramp0 ramp0_load 0
-xl_ramp0 ramp0_load ramp0_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp1 ramp1 ramp1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp2 ramp2 ramp2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp3 ramp3 ramp3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp4 ramp4 ramp4 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp5 ramp5 ramp5 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp6 ramp6 ramp6 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp7 ramp7 ramp7 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp8 ramp8 ramp8 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_ramp9 ramp9 ramp9 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xramp vdd_ramp 0 loaded_bias
 
 * supply already up, core held at zero current
 vcold vdd_cold 0 dc {vdd}
-xcold vdd_cold 0 cold0 cold1 cold2 cold3 cold4 cold5 cold6 cold7 cold8 cold9 bias
-vprobe_cold cold0 cold0_load 0
-xl_cold0 cold0_load cold0_load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold1 cold1 cold1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold2 cold2 cold2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold3 cold3 cold3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold4 cold4 cold4 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold5 cold5 cold5 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold6 cold6 cold6 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold7 cold7 cold7 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold8 cold8 cold8 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl_cold9 cold9 cold9 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcold vdd_cold 0 loaded_bias
 
-.nodeset v(xramp.ngate)=0.4 v(xramp.pgate)={vdd-0.5} v(xramp.sense)={vdd}
-.nodeset v(xcold.ngate)=0.4 v(xcold.pgate)={vdd-0.5} v(xcold.sense)={vdd}
+.nodeset v(xramp.xbias.ngate)=0.4 v(xramp.xbias.pgate)={vdd-0.5} v(xramp.xbias.sense)={vdd}
+.nodeset v(xcold.xbias.ngate)=0.4 v(xcold.xbias.pgate)={vdd-0.5} v(xcold.xbias.sense)={vdd}
 
 * the transient's own operating point holds the core at zero current, then lets go at t = 0
-.ic v(xcold.pgate)={vdd} v(xcold.ngate)=0 v(xcold.degen)=0 v(xcold.sense)=0
+.ic v(xcold.xbias.pgate)={vdd} v(xcold.xbias.ngate)=0 v(xcold.xbias.degen)=0 v(xcold.xbias.sense)=0
 
 .control
 set num_threads=1
 
 * live operating point
 op
-let live_ramp = i(vprobe_ramp)
-let live_cold = i(vprobe_cold)
-let ref_ramp = @n.xramp.xm1.nsg13_lv_nmos[ids]
-let ref_cold = @n.xcold.xm1.nsg13_lv_nmos[ids]
+let live_ramp = i(v.xramp.vprobe)
+let live_cold = i(v.xcold.vprobe)
+let ref_ramp = @n.xramp.xbias.xm1.nsg13_lv_nmos[ids]
+let ref_cold = @n.xcold.xbias.xm1.nsg13_lv_nmos[ids]
 let live = min(vecmin(live_ramp), vecmin(live_cold))
 let ref = min(vecmin(ref_ramp), vecmin(ref_cold))
 set live_ramp = "$&live_ramp"
@@ -54,12 +50,12 @@ set ref = "$&ref"
 echo "live reference $&ref_ramp $&ref_cold, output $&live_ramp $&live_cold"
 
 * both starts
-save i(vprobe_ramp) i(vprobe_cold)
+save i(v.xramp.vprobe) i(v.xcold.vprobe)
 tran 2n 3u
 let start_ramp = -1
 let start_cold = -1
-meas tran start_ramp find i(vprobe_ramp) at=3u
-meas tran start_cold find i(vprobe_cold) at=2u
+meas tran start_ramp find i(v.xramp.vprobe) at=3u
+meas tran start_cold find i(v.xcold.vprobe) at=2u
 
 * leakage over leakage must not pass, so a dead operating point prints nothing
 if $ref >= 5u and $live >= 5u and start_ramp > -0.5 and start_cold > -0.5

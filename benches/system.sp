@@ -1,8 +1,10 @@
 illtrim whole circuit from power-up: calibration, then a 10 MHz tone in both channels
 .include $ROOT/cells/illtrim.sp
+.include $ROOT/benches/cosim/illtrim_cal.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .include $ROOT/benches/power_up.sp
+.include $ROOT/benches/loads.sp
 
 .param ftone=10e6 atone=0.1
 
@@ -19,13 +21,9 @@ rsn_q in_q inn_q 50
 xdut vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm refp refn
 + clk rst_n done code0 code1 code2 code3 code4 code5 illtrim
 
-* adc input, 1 pF a side and 20 kohm differential
-cl_pi outp_i 0 1p
-cl_ni outn_i 0 1p
-rl_i outp_i outn_i 20k
-cl_pq outp_q 0 1p
-cl_nq outn_q 0 1p
-rl_q outp_q outn_q 20k
+* adc input
+xload_i outp_i outn_i 0 adc_load
+xload_q outp_q outn_q 0 adc_load
 
 .control
 set num_threads=1

@@ -60,17 +60,17 @@ def run(work, name, deck):
     return text
 
 
-BIAS_LOADS = "\n".join(
-    f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-    for n, node in enumerate(["ib0", "ib1", "ib2", "ib3", "ib4", "ib5"]))
+BIAS_LOADS = "\n".join(f"xl{n} ib{n} 0 bias_load" for n in range(6))
 
 
 def calibrate(work, vdd):
     deck = f"""trim calibration on the replica path
 {header()}
 {expand(ROOT / "cells/illtrim.sp")}
+{expand(ROOT / "benches/cosim/illtrim_cal.sp")}
 {expand(ROOT / "benches/power_up.sp")}
-xcal vdd 0 vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5 ib0 ib1 ib2 ib3 ib4 ib5 illtrim_cal
+{expand(ROOT / "benches/loads.sp")}
+xcal vdd 0 vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5 ib0 ib1 ib2 ib3 ib4 ib5 tuning
 {BIAS_LOADS}
 .control
 set num_threads=1
@@ -94,14 +94,11 @@ def filter_deck(title, code, vdd, control):
     return f"""{title}
 {header()}
 {expand(ROOT / "cells/filter_iq.sp")}
+{expand(ROOT / "benches/loads.sp")}
 vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.65
 rvcm vcm_src vcm 50
-xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
-xd6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd7 ib7 ib7 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd8 ib8 ib8 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd9 ib9 ib9 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 bias_four_spare
 {bits}
 vip_i ip_i 0 dc 0.65 ac 0.5
 vin_i in_i 0 dc 0.65 ac 0.5 180
@@ -113,12 +110,8 @@ rsp_q ip_q inp_q 50
 rsn_q in_q inn_q 50
 xfilt vdd 0 vcm inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q ib0 ib1 ib2 ib3 ib4 ib5
 + b0 b1 b2 b3 b4 b5 filter_iq
-cl_pi outp_i 0 1p
-cl_ni outn_i 0 1p
-rl_i outp_i outn_i 20k
-cl_pq outp_q 0 1p
-cl_nq outn_q 0 1p
-rl_q outp_q outn_q 20k
+xload_i outp_i outn_i 0 adc_load
+xload_q outp_q outn_q 0 adc_load
 .control
 set num_threads=1
 {control}

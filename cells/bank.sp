@@ -61,39 +61,39 @@ xcf56 sum out cap_cmim w=4.805u l=4.805u
 xcf57 sum out cap_cmim w=4.805u l=4.805u
 
 * bit 0
-xmi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms0 sum b0n plate0 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um per unit, 2.2 kohm * 39 ff = 0.28 ns at slow_cold
-xmtn0 plate0 b0n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parks an off bit on the output
-xmtp0 plate0 b0 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms0 sum b0n plate0 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; 3 um per unit, 2.2 kohm * 39 ff = 0.28 ns at slow_cold
+xmtn0 plate0 b0n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks an off bit on the output
+xmtp0 plate0 b0 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc0u0 plate0 out cap_cmim w=4.805u l=4.805u
 
 * bit 1
-xmi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1 sum b1n plate1 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmtn1 plate1 b1n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp1 plate1 b1 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms1 sum b1n plate1 vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xmtn1 plate1 b1n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmtp1 plate1 b1 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc1u0 plate1 out cap_cmim w=4.805u l=4.805u
 xc1u1 plate1 out cap_cmim w=4.805u l=4.805u
 
 * bit 2
-xmi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2 sum b2n plate2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmtn2 plate2 b2n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp2 plate2 b2 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms2 sum b2n plate2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xmtn2 plate2 b2n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmtp2 plate2 b2 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc2u0 plate2 out cap_cmim w=4.805u l=4.805u
 xc2u1 plate2 out cap_cmim w=4.805u l=4.805u
 xc2u2 plate2 out cap_cmim w=4.805u l=4.805u
 xc2u3 plate2 out cap_cmim w=4.805u l=4.805u
 
 * bit 3
-xmi3p b3n b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi3n b3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3 sum b3n plate3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xmtn3 plate3 b3n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp3 plate3 b3 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi3p b3n b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi3n b3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms3 sum b3n plate3 vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xmtn3 plate3 b3n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmtp3 plate3 b3 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc3u0 plate3 out cap_cmim w=4.805u l=4.805u
 xc3u1 plate3 out cap_cmim w=4.805u l=4.805u
 xc3u2 plate3 out cap_cmim w=4.805u l=4.805u
@@ -104,11 +104,11 @@ xc3u6 plate3 out cap_cmim w=4.805u l=4.805u
 xc3u7 plate3 out cap_cmim w=4.805u l=4.805u
 
 * bit 4
-xmi4p b4n b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi4n b4n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4 sum b4n plate4 vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-xmtn4 plate4 b4n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp4 plate4 b4 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi4p b4n b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi4n b4n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms4 sum b4n plate4 vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xmtn4 plate4 b4n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmtp4 plate4 b4 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc4u0 plate4 out cap_cmim w=4.805u l=4.805u
 xc4u1 plate4 out cap_cmim w=4.805u l=4.805u
 xc4u2 plate4 out cap_cmim w=4.805u l=4.805u
@@ -127,11 +127,11 @@ xc4u14 plate4 out cap_cmim w=4.805u l=4.805u
 xc4u15 plate4 out cap_cmim w=4.805u l=4.805u
 
 * bit 5
-xmi5p b5n b5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi5n b5n b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms5 sum b5n plate5 vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xmtn5 plate5 b5n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp5 plate5 b5 out vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi5p b5n b5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi5n b5n b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms5 sum b5n plate5 vdd sg13_lv_pmos w=96u l=0.13u ng=16
+xmtn5 plate5 b5n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmtp5 plate5 b5 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc5u0 plate5 out cap_cmim w=4.805u l=4.805u
 xc5u1 plate5 out cap_cmim w=4.805u l=4.805u
 xc5u2 plate5 out cap_cmim w=4.805u l=4.805u

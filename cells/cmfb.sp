@@ -7,19 +7,19 @@ xc1 outp sense cap_cmim w=5.8u l=5.8u ; bypass, keeps the sense pole out of the 
 xc2 outn sense cap_cmim w=5.8u l=5.8u
 
 * error amplifier
-xm1 tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 ua from the ota's reference
-xm2 cmc sense tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide for gm, which sets the cm offset
-xm3 dump vcm tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm4 cmc cmc vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 1/2.5 of each controlled load
-xm5 dump dump vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xm1 tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 40 ua from the ota's reference
+xm2 cmc sense tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ; wide for gm, which sets the cm offset
+xm3 dump vcm tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+xm4 cmc cmc vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1/2.5 of each controlled load
+xm5 dump dump vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1
 
 * start-up
 * with the outputs far below vcm the input pair may be off for good, because the fixed loads then
 * hold the first stage at vdd; kick rises once the vcm side carries four times the sense side's
 * current, whatever the tail current, and the ota then pulls its first stage down
-xm6 kick dump vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; half of the vcm side
-xm8 mirror cmc vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; half of the sense side
-xm9 mirror mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm7 kick mirror vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; four times the sense side
+xm6 kick dump vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; half of the vcm side
+xm8 mirror cmc vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; half of the sense side
+xm9 mirror mirror vss vss sg13_lv_nmos w=2u l=1u ng=1
+xm7 kick mirror vss vss sg13_lv_nmos w=8u l=1u ng=2 ; four times the sense side
 
 .ends

@@ -1,20 +1,20 @@
 .subckt comparator vdd vss ibias rampp rampn thp thn vcm az share strobe cmp
 
 * bias
-xm1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode for the 10 ua input
-xm2 tail ibias vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ 200 ua tail, twenty units, so the inputs settle within the auto-zero period
+xm1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 $ diode for the 10 ua input
+xm2 tail ibias vss vss sg13_lv_nmos w=40u l=1u ng=20 $ 200 ua tail, twenty units, so the inputs settle within the auto-zero period
 
 * preamplifier
-xm3 pren inp tail vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 0.75 ua/sq, near weak inversion for gain
-xm4 prep inn tail vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xm3 pren inp tail vss sg13_lv_nmos w=40u l=0.3u ng=8 $ 0.75 ua/sq, near weak inversion for gain
+xm4 prep inn tail vss sg13_lv_nmos w=40u l=0.3u ng=8
 xr1 vdd pren vss rppd w=2u l=28u b=0 $ 3.8 kohm, 0.38 v drop at tt keeps the switch node near 0.8 v
 xr2 vdd prep vss rppd w=2u l=28u b=0
 
 * auto-zero, each input tied to its own drain
-xm5 inp azb pren vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ about 1.5 kohm at slow_cold with body effect
-xm6 inn azb prep vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xm7 azb az vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both switch gates
-xm8 azb az vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm5 inp azb pren vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ about 1.5 kohm at slow_cold with body effect
+xm6 inn azb prep vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xm7 azb az vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives both switch gates
+xm8 azb az vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * sampling capacitors
 * The bottom plate (minus) goes on the driven side to keep its parasitic off the floating inputs.
@@ -24,46 +24,46 @@ xc3 inp thrp cap_cmim w=26u l=26u $ equal to the ramp capacitor
 xc4 inn thrn cap_cmim w=26u l=26u
 
 * threshold plates, thp/thn before share and vcm after
-xm9 thrp shareb thp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ transmission gates, thp and thn reach 0.38 to 0.92 v
-xm10 thrp share thp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm11 thrn shareb thn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm12 thrn share thn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm13 thrp share vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low and alike on both sides, since a resistance difference turns common-mode settling into an offset
-xm14 thrp shareb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm15 thrn share vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm16 thrn shareb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm17 shareb share vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm18 shareb share vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm9 thrp shareb thp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ transmission gates, thp and thn reach 0.38 to 0.92 v
+xm10 thrp share thp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm11 thrn shareb thn vss sg13_lv_nmos w=4u l=0.13u ng=1
+xm12 thrn share thn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm13 thrp share vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 $ low and alike on both sides, since a resistance difference turns common-mode settling into an offset
+xm14 thrp shareb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm15 thrn share vcm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xm16 thrn shareb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm17 shareb share vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm18 shareb share vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * strongarm latch
-xm19 latch_tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm20 fallp prep latch_tail vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 um2 keeps its offset under the preamp's gain
-xm21 falln pren latch_tail vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm22 latp latn fallp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm23 latn latp falln vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm24 latp latn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm25 latn latp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm26 latp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm27 latn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm28 fallp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ no memory from the last decision
-xm29 falln strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm19 latch_tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xm20 fallp prep latch_tail vss sg13_lv_nmos w=4u l=0.25u ng=1 $ 1 um2 keeps its offset under the preamp's gain
+xm21 falln pren latch_tail vss sg13_lv_nmos w=4u l=0.25u ng=1
+xm22 latp latn fallp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm23 latn latp falln vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm24 latp latn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm25 latn latp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm26 latp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm27 latn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm28 fallp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ no memory from the last decision
+xm29 falln strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * sr latch behind equal inverters
 * The inverters give the strongarm the same load whatever the sr latch holds, to avoid an offset that follows the last decision.
-xm30 setb latp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm31 setb latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm32 resetb latn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm33 resetb latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm34 hold setb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm35 hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm36 hold setb nor_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm37 nor_p holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm38 holdb resetb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm39 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm40 holdb resetb nor_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm41 nor_n hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm30 setb latp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm31 setb latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm32 resetb latn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm33 resetb latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm34 hold setb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm35 hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm36 hold setb nor_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm37 nor_p holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm38 holdb resetb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm39 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm40 holdb resetb nor_n vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm41 nor_n hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * output
-xm42 cmp hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm43 cmp hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm42 cmp hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm43 cmp hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends

@@ -4,9 +4,15 @@
 + ib0 ib1 ib2 ib3 ib4 ib5 b0 b1 b2 b3 b4 b5
 
 * lossy integrator, tow-thomas a, tow-thomas b
-xs1 vdd vss ib0 ib1 vcm s1p_i s1n_i o1p_i o1n_i s1p_q s1n_q o1p_q o1n_q vss b0 b1 b2 b3 b4 b5 integrator_iq
-xs2 vdd vss ib2 ib3 vcm s2p_i s2n_i o2p_i o2n_i s2p_q s2n_q o2p_q o2n_q vss b0 b1 b2 b3 b4 b5 integrator_iq
-xs3 vdd vss ib4 ib5 vcm s3p_i s3n_i outp_i outn_i s3p_q s3n_q outp_q outn_q vss b0 b1 b2 b3 b4 b5 integrator_iq
+xs1 vdd vss ib0 ib1 vcm s1p_i s1n_i o1p_i o1n_i o1p_i o1n_i
++ s1p_q s1n_q o1p_q o1n_q o1p_q o1n_q
++ vss b0 b1 b2 b3 b4 b5 integrator_iq
+xs2 vdd vss ib2 ib3 vcm s2p_i s2n_i o2p_i o2n_i o2p_i o2n_i
++ s2p_q s2n_q o2p_q o2n_q o2p_q o2n_q
++ vss b0 b1 b2 b3 b4 b5 integrator_iq
+xs3 vdd vss ib4 ib5 vcm s3p_i s3n_i outp_i outn_i outp_i outn_i
++ s3p_q s3n_q outp_q outn_q outp_q outn_q
++ vss b0 b1 b2 b3 b4 b5 integrator_iq
 
 * i channel network
 * 1844 ohm plus the 50 ohm source is R/2.64, which restores the 0.46 dB that the otas' 47 dB loop gain takes from the 8 dB passband

@@ -1,8 +1,8 @@
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/cells/replica.sp
-.include $ROOT/benches/cosim/cal_logic.sp
 
-.subckt illtrim_cal vdd vss vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5
+* the search logic, illtrim_cal, comes from its gate netlist or a co-simulation
+.subckt tuning vdd vss vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5
 + ib0 ib1 ib2 ib3 ib4 ib5
 
 * bias, one spare output
@@ -10,7 +10,7 @@ xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib_rep ib_dummy ib_cmp ib_spare bias
 
 * search logic
 xlogic vdd vss clk rst_n cmp rst_int reverse steer az share strobe
-+ cr0 cr1 cr2 cr3 cr4 cr5 c0 c1 c2 c3 c4 c5 done cal_logic
++ cr0 cr1 cr2 cr3 cr4 cr5 c0 c1 c2 c3 c4 c5 done illtrim_cal
 
 * buffers to the replica and comparator
 xbuf_rst rst_buf rst_int vdd vss sg13g2_buf_1
@@ -37,13 +37,13 @@ cw_rampn rampn vss 30f
 cw_thp thp vss 30f
 cw_thn thn vss 30f
 
-.ends illtrim_cal
+.ends tuning
 
 .subckt illtrim vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm refp refn
 + clk rst_n done code0 code1 code2 code3 code4 code5
 
 xcal vdd vss vcm refp refn clk rst_n done code0 code1 code2 code3 code4 code5
-+ ib0 ib1 ib2 ib3 ib4 ib5 illtrim_cal
++ ib0 ib1 ib2 ib3 ib4 ib5 tuning
 
 * code buffers, each drives twelve banks across both channels
 xbuf_code0 cb0 code0 vdd vss sg13g2_buf_4

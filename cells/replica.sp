@@ -3,7 +3,8 @@
 .subckt replica vdd vss ibias_r ibias_d vcm refp refn steer reverse rst c0 c1 c2 c3 c4 c5 rampp rampn thp thn
 
 * integrator, i half measures and q half idles as a matched dummy
-xint vdd vss ibias_r ibias_d vcm sump sumn rampp rampn dsump dsumn doutp doutn rst c0 c1 c2 c3 c4 c5 integrator_iq
+xint vdd vss ibias_r ibias_d vcm sump sumn rampp rampn rampp rampn dsump dsumn doutp doutn doutp doutn
++ rst c0 c1 c2 c3 c4 c5 integrator_iq
 
 * input resistors, 3R a side, always on the references
 xrp1 refp rp1 vss rppd w=2u l=38.4u b=0 ; same unit as the filter's R
@@ -24,12 +25,12 @@ xbufdump gate_dump steer vdd vss sg13g2_buf_8
 * steering switches
 * The n-wells sit on vcm, so each switch sees no body effect and its Ron does not move with
 * the supply. Drains face the summing nodes for the smaller junction there.
-xmfp sump gate_fwd endp vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 81 ohm at slow_cold, 0.54 % of 3R
-xmfn sumn gate_fwd endn vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmcp sumn gate_cross endp vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmcn sump gate_cross endn vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmdp vcm gate_dump endp vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; same Ron, so the reference load never changes
-xmdn vcm gate_dump endn vcm sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmfp sump gate_fwd endp vcm sg13_lv_pmos w=160u l=0.13u ng=16 ; 81 ohm at slow_cold, 0.54 % of 3R
+xmfn sumn gate_fwd endn vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmcp sumn gate_cross endp vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmcn sump gate_cross endn vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmdp vcm gate_dump endp vcm sg13_lv_pmos w=160u l=0.13u ng=16 ; same Ron, so the reference load never changes
+xmdn vcm gate_dump endn vcm sg13_lv_pmos w=160u l=0.13u ng=16
 
 * dummy half inputs, 3R to vcm
 xrdp1 vcm rdp1 vss rppd w=2u l=38.4u b=0

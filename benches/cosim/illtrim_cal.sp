@@ -1,4 +1,6 @@
-.subckt cal_logic vdd vss clk rst_n cmp rst_int reverse steer az share strobe cr0 cr1 cr2 cr3 cr4 cr5 c0 c1 c2 c3 c4 c5 done
+* the search logic in icarus, in place of its gate netlist
+.subckt illtrim_cal vdd vss clk rst_n cmp rst_int reverse steer az share strobe
++ cr0 cr1 cr2 cr3 cr4 cr5 c0 c1 c2 c3 c4 c5 done
 
 * one threshold at half the supply
 * A single threshold keeps a slow clock edge from passing through x, which Verilog would
