@@ -1,9 +1,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/illtrim_cal_cosim.vvp
+LAYOUT := build/layout/integrator_iq.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
 
-.PHONY: all rtl system test check clean
+# records outside CI
+JOBS ?= 2
+CROSSINGS ?= tt_1v08,ff_1v08_hot,ss_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs,ss_1v08_hot
+CROSSED_BENCHES ?= startup stability comparator recovery trim
+MISMATCH_SAMPLES ?= 40
 
-all: rtl
+.PHONY: all rtl layout layout-plot python system test check crossed mismatch clean
+
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -11,14 +20,41 @@ $(COSIM): rtl/illtrim_cal.sv benches/cosim/illtrim_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s illtrim_cal_cosim -o $@ $^
 
-system: rtl
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator_iq.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_iq.tcl
+
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/integrator_iq_layout.png
+
+python:
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+
+system: rtl layout python
 	signoff sim signoff/illtrim.toml system --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-check: rtl test
+check: rtl layout python test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The summary is written even when a run fails, and the target then fails.
+crossed: rtl python
+	python3 benches/records.py crossed-config build/crossed/crossed.toml
+	signoff sim build/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossed/run > build/crossed/sim.log 2>&1; status=$$?; cat build/crossed/sim.log; \
+	python3 benches/records.py crossed-summary build/crossed/crossed.toml build/crossed/run $(CROSSINGS) \
+		"$(CROSSED_BENCHES)" build/crossed/summary.md && exit $$status
+
+# seeds 1 to 10 are those of sign-off
+mismatch: rtl python
+	mkdir -p build/mismatch
+	signoff sim signoff/illtrim.toml trim --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+		--out build/mismatch/run > build/mismatch/sim.log 2>&1; status=$$?; cat build/mismatch/sim.log; \
+	python3 benches/records.py mismatch-summary build/mismatch/run $(MISMATCH_SAMPLES) build/mismatch/summary.md \
+		&& exit $$status
 
 clean:
 	rm -rf build

@@ -9,42 +9,86 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, f3db, gain_db, image_rejection_db, input_noise_uvrms, read_table, value_at
+from measure import MeasureError, bit_trials, f3db, gain_db, image_rejection_db, input_noise_uvrms, read_table, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 IMAGE_FREQUENCY = 1.75e6
 CAL_STOP = 5.3e-6
+TRIAL_NODES = ["rampp", "rampn", "az_buf", "share_buf", "strobe_buf", "cmp"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def expand(path, seen=None):
-    """A project netlist with its $ROOT includes written out in place."""
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def netlist(cells):
+    """The netlist that signoff gives this run, which must define every listed cell."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    missing = sorted({cell.lower() for cell in cells} - subcircuits(text))
+    if missing:
+        raise BenchError(f"$SIGNOFF_NETLIST does not define {', '.join(missing)}")
+    return text
+
+
+def expand(path, skip, seen=None):
+    """A project netlist with its $ROOT includes written out in place, less the subcircuits in skip.
+
+    Subcircuits that $SIGNOFF_NETLIST defines are left out, so a drawn cell's extracted netlist
+    is never shadowed by its schematic.
+    """
     seen = set() if seen is None else seen
     path = pathlib.Path(str(path).replace("$ROOT", str(ROOT)))
     if path in seen:
         return ""
     seen.add(path)
     lines = []
+    skipping = None
     for line in path.read_text().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and "$ROOT" in match.group(1):
-            lines.append(expand(match.group(1), seen))
+        if skipping:
+            if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+                skipping = None
+            continue
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if start and start.group(1).lower() in skip:
+            skipping = start.group(1)
+            continue
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and "$ROOT" in include.group(1):
+            lines.append(expand(include.group(1), skip, seen))
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
+    if skipping:
+        raise BenchError(f"{path}: subcircuit {skipping} has no .ends")
     return "\n".join(lines)
 
 
-def header():
-    return "\n".join([
-        pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-        pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-        f".include {STDCELLS}",
-    ])
+class Decks:
+    """Header, signoff's netlist and the project's own netlists for every deck of one run."""
+
+    def __init__(self, cells):
+        self.kit = kit()
+        self.netlist = netlist(cells)
+        self.skip = subcircuits(self.netlist)
+        stdcells = self.kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        self.header = "\n".join([
+            pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            self.netlist,
+            f".include {stdcells}",
+        ])
+
+    def project(self, *paths):
+        seen = set()
+        return "\n".join(expand(ROOT / path, self.skip, seen) for path in paths)
 
 
 def run(work, name, deck):
@@ -63,47 +107,57 @@ def run(work, name, deck):
 BIAS_LOADS = "\n".join(f"xl{n} ib{n} 0 bias_load" for n in range(6))
 
 
-def calibrate(work, vdd):
+def calibrate(decks, work, vdd):
     deck = f"""trim calibration on the replica path
-{header()}
-{expand(ROOT / "cells/illtrim.sp")}
-{expand(ROOT / "benches/cosim/illtrim_cal.sp")}
-{expand(ROOT / "benches/power_up.sp")}
-{expand(ROOT / "benches/loads.sp")}
+{decks.header}
+{decks.project("cells/illtrim.sp", "benches/cosim/illtrim_cal.sp", "benches/power_up.sp", "benches/loads.sp")}
 xcal vdd 0 vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5 ib0 ib1 ib2 ib3 ib4 ib5 tuning
 {BIAS_LOADS}
 .control
 set num_threads=1
-save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) {" ".join(f"v(xcal.{node})" for node in TRIAL_NODES)}
 tran 1n {CAL_STOP}
-wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) {" ".join(f"v(xcal.{node})" for node in TRIAL_NODES)}
 .endc
 .end
 """
     run(work, "calibration", deck)
-    table = read_table(work / "calibration.txt", ["done", "c0", "c1", "c2", "c3", "c4", "c5"])
+    table = read_table(work / "calibration.txt", ["done", "c0", "c1", "c2", "c3", "c4", "c5"] + TRIAL_NODES)
     if table["x"][-1] < CAL_STOP * (1 - 1e-6):
         raise BenchError("calibration transient stopped early")
     if table["done"][-1] < vdd / 2:
         raise BenchError("calibration never raised done")
-    return sum(1 << bit for bit in range(6) if table[f"c{bit}"][-1] > vdd / 2)
+    code = sum(1 << bit for bit in range(6) if table[f"c{bit}"][-1] > vdd / 2)
+
+    # each bit's ramp and decision, which must agree with the code that the logic kept
+    trials = bit_trials(table["x"], table["rampp"] - table["rampn"], table["az_buf"], table["share_buf"],
+                        table["strobe_buf"], table["cmp"], vdd / 2)
+    decisions = [decision for _, _, decision in trials]
+    if decisions != [code >> bit & 1 for bit in range(5, -1, -1)]:
+        raise BenchError(f"comparator decisions {decisions} disagree with code {code}")
+    for level, swing, decision in trials:
+        print(f"ramp_start_v = {level:.6g}")
+        print(f"ramp_swing_v = {swing:.6g}")
+        print(f"decision = {decision}")
+    return code
 
 
-def filter_deck(title, code, vdd, control):
+def filter_deck(decks, title, code, vdd, control, drive):
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
+    ac_i = 0.5 if drive == "i" else 0
+    ac_q = 0.5 if drive == "q" else 0
     return f"""{title}
-{header()}
-{expand(ROOT / "cells/filter_iq.sp")}
-{expand(ROOT / "benches/loads.sp")}
+{decks.header}
+{decks.project("cells/filter_iq.sp", "benches/loads.sp")}
 vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.65
 rvcm vcm_src vcm 50
 xbias vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 bias_four_spare
 {bits}
-vip_i ip_i 0 dc 0.65 ac 0.5
-vin_i in_i 0 dc 0.65 ac 0.5 180
-vip_q ip_q 0 dc 0.65 ac 0.5
-vin_q in_q 0 dc 0.65 ac 0.5 180
+vip_i ip_i 0 dc 0.65 ac {ac_i}
+vin_i in_i 0 dc 0.65 ac {ac_i} 180
+vip_q ip_q 0 dc 0.65 ac {ac_q}
+vin_q in_q 0 dc 0.65 ac {ac_q} 180
 rsp_i ip_i inp_i 50
 rsn_i in_i inn_i 50
 rsp_q ip_q inp_q 50
@@ -120,48 +174,57 @@ set num_threads=1
 """
 
 
-def response(work, code, vdd):
-    control = """ac dec 100 10k 1g
+def response(decks, work, code, vdd, drive):
+    """Both channels' outputs with one channel driven alone."""
+    control = f"""ac dec 100 10k 1g
 let h_i = v(outp_i) - v(outn_i)
 let h_q = v(outp_q) - v(outn_q)
-wrdata response.txt real(h_i) imag(h_i) real(h_q) imag(h_q)"""
-    run(work, "response", filter_deck("trim response of both channels", code, vdd, control))
-    table = read_table(work / "response.txt", ["ri", "ii", "rq", "iq"])
+wrdata response_{drive}.txt real(h_i) imag(h_i) real(h_q) imag(h_q)"""
+    run(work, f"response_{drive}",
+        filter_deck(decks, f"trim response of both channels, {drive} driven", code, vdd, control, drive))
+    table = read_table(work / f"response_{drive}.txt", ["ri", "ii", "rq", "iq"])
     return table["x"], table["ri"] + 1j * table["ii"], table["rq"] + 1j * table["iq"]
 
 
-def noise(work, code, vdd, channel):
+def noise(decks, work, code, vdd, channel):
     control = f"""noise v(outp_{channel}, outn_{channel}) vip_{channel} dec 50 10k 100meg
 setplot noise1
 wrdata noise_{channel}.txt onoise_spectrum"""
-    run(work, f"noise_{channel}", filter_deck(f"trim noise of channel {channel}", code, vdd, control))
+    run(work, f"noise_{channel}", filter_deck(decks, f"trim noise of channel {channel}", code, vdd, control, channel))
     table = read_table(work / f"noise_{channel}.txt", ["onoise"])
     return table["x"], table["onoise"]
 
 
 def main():
+    cells = sys.argv[1:]
+    if not cells:
+        raise BenchError("no cells listed: give the bench's cell list as arguments")
+    decks = Decks(cells)
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
-    shutil.copy(PDK / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    shutil.copy(decks.kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
 
-    code = calibrate(work, vdd)
+    code = calibrate(decks, work, vdd)
     print(f"code = {code}")
 
-    freq, h_i, h_q = response(work, code, vdd)
-    if mismatch and np.array_equal(h_i, h_q):
+    freq, h_ii, h_qi = response(decks, work, code, vdd, "i")
+    freq_q, h_iq, h_qq = response(decks, work, code, vdd, "q")
+    if not np.array_equal(freq, freq_q):
+        raise BenchError("the two AC sweeps differ")
+    if mismatch and np.array_equal(h_ii, h_qq):
         raise BenchError("I and Q responses are identical in a mismatch sample")
     gains = {}
-    for channel, h in (("i", h_i), ("q", h_q)):
+    for channel, h in (("i", h_ii), ("q", h_qq)):
         gains[channel] = 10 ** (gain_db(freq, h, 100e3) / 20)
         print(f"f3db_mhz = {f3db(freq, h) / 1e6:.6g}")
         print(f"gain_db = {gain_db(freq, h, 100e3):.6g}")
     if mismatch:
-        rejection = image_rejection_db(value_at(freq, h_i, IMAGE_FREQUENCY), value_at(freq, h_q, IMAGE_FREQUENCY))
-        print(f"irr_db = {rejection:.6g}")
+        pair = [[value_at(freq, h, IMAGE_FREQUENCY) for h in row] for row in ((h_ii, h_iq), (h_qi, h_qq))]
+        print(f"irr_db = {image_rejection_db(pair):.6g}")
 
     for channel in ("i", "q"):
-        freq, density = noise(work, code, vdd, channel)
+        freq, density = noise(decks, work, code, vdd, channel)
         print(f"noise_uvrms = {input_noise_uvrms(freq, density, gains[channel]):.6g}")
     return 0
 

@@ -40,16 +40,43 @@ xrdn1 vcm rdn1 vss rppd w=2u l=38.4u b=0
 xrdn2 rdn1 rdn2 vss rppd w=2u l=38.4u b=0
 xrdn3 rdn2 dsumn vss rppd w=2u l=38.4u b=0
 
-* threshold divider, k = 7/9
-xtp1 refp thp vss rppd w=2u l=38.4u b=0
-xtm1 thp tm1 vss rppd w=2u l=38.4u b=0
-xtm2 tm1 tm2 vss rppd w=2u l=38.4u b=0
-xtm3 tm2 tm3 vss rppd w=2u l=38.4u b=0
-xtm4 tm3 tm4 vss rppd w=2u l=38.4u b=0
-xtm5 tm4 tm5 vss rppd w=2u l=38.4u b=0
-xtm6 tm5 tm6 vss rppd w=2u l=38.4u b=0
-xtm7 tm6 thn vss rppd w=2u l=38.4u b=0
-xtn1 thn refn vss rppd w=2u l=38.4u b=0
+* threshold divider, k = 27/35 from 4 + 27 + 4 quarter-length units
+* The decision then sits half a code step under 10 MHz, and thp and thn keep a 4.4 kohm source for the auto-zero.
+xtp1 refp tp1 vss rppd w=2u l=9.6u b=0 ; quarter of the filter unit
+xtp2 tp1 tp2 vss rppd w=2u l=9.6u b=0
+xtp3 tp2 tp3 vss rppd w=2u l=9.6u b=0
+xtp4 tp3 thp vss rppd w=2u l=9.6u b=0
+xtm1 thp tm1 vss rppd w=2u l=9.6u b=0
+xtm2 tm1 tm2 vss rppd w=2u l=9.6u b=0
+xtm3 tm2 tm3 vss rppd w=2u l=9.6u b=0
+xtm4 tm3 tm4 vss rppd w=2u l=9.6u b=0
+xtm5 tm4 tm5 vss rppd w=2u l=9.6u b=0
+xtm6 tm5 tm6 vss rppd w=2u l=9.6u b=0
+xtm7 tm6 tm7 vss rppd w=2u l=9.6u b=0
+xtm8 tm7 tm8 vss rppd w=2u l=9.6u b=0
+xtm9 tm8 tm9 vss rppd w=2u l=9.6u b=0
+xtm10 tm9 tm10 vss rppd w=2u l=9.6u b=0
+xtm11 tm10 tm11 vss rppd w=2u l=9.6u b=0
+xtm12 tm11 tm12 vss rppd w=2u l=9.6u b=0
+xtm13 tm12 tm13 vss rppd w=2u l=9.6u b=0
+xtm14 tm13 tm14 vss rppd w=2u l=9.6u b=0
+xtm15 tm14 tm15 vss rppd w=2u l=9.6u b=0
+xtm16 tm15 tm16 vss rppd w=2u l=9.6u b=0
+xtm17 tm16 tm17 vss rppd w=2u l=9.6u b=0
+xtm18 tm17 tm18 vss rppd w=2u l=9.6u b=0
+xtm19 tm18 tm19 vss rppd w=2u l=9.6u b=0
+xtm20 tm19 tm20 vss rppd w=2u l=9.6u b=0
+xtm21 tm20 tm21 vss rppd w=2u l=9.6u b=0
+xtm22 tm21 tm22 vss rppd w=2u l=9.6u b=0
+xtm23 tm22 tm23 vss rppd w=2u l=9.6u b=0
+xtm24 tm23 tm24 vss rppd w=2u l=9.6u b=0
+xtm25 tm24 tm25 vss rppd w=2u l=9.6u b=0
+xtm26 tm25 tm26 vss rppd w=2u l=9.6u b=0
+xtm27 tm26 thn vss rppd w=2u l=9.6u b=0
+xtn1 thn tn1 vss rppd w=2u l=9.6u b=0
+xtn2 tn1 tn2 vss rppd w=2u l=9.6u b=0
+xtn3 tn2 tn3 vss rppd w=2u l=9.6u b=0
+xtn4 tn3 refn vss rppd w=2u l=9.6u b=0
 
 * estimated wiring
 cwsp sump vss 20f
