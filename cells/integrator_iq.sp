@@ -1,4 +1,23 @@
-.include $ROOT/cells/integrator.sp
+* the ota drives drivep/driven, and the banks, the cmfb sense and the next stage hang on
+* outp/outn; the level above joins the two, so a testbench can open the loop between them
+.subckt integrator vdd vss ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5
+
+xota vdd vss ibias sump sumn drivep driven cmc kick ota
+xcmfb vdd vss ibias outp outn vcm cmc kick cmfb
+
+* feedback banks
+xbankp sump outn b0 b1 b2 b3 b4 b5 vdd vss bank
+xbankn sumn outp b0 b1 b2 b3 b4 b5 vdd vss bank
+
+* reset across the banks
+xm1 rstn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm2 rstn rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm3 sump rst outn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 10 ns on 4 pf is enough, the comparator samples its own start
+xm4 sump rstn outn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm5 sumn rst outp vss sg13_lv_nmos w=4u l=0.13u ng=1
+xm6 sumn rstn outp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+.ends
 
 .subckt integrator_iq vdd vss ibias_i ibias_q vcm
 + sump_i sumn_i drivep_i driven_i outp_i outn_i sump_q sumn_q drivep_q driven_q outp_q outn_q

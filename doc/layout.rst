@@ -1,0 +1,144 @@
+Drawn core layout
+=================
+
+integrator_iq is drawn by one Magic Tcl script, ``layout/integrator_iq.tcl``, from the
+kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd). The script places
+the generated devices and draws every wire itself. The capacitor array sits in the middle,
+the I half of the circuit on its left and the Q half on its right, drawn as an exact mirror
+image about the array's centre line.
+
+.. image:: integrator_iq_layout.png
+   :width: 60 %
+
+Floorplan
+---------
+
+From the array outwards, each half contains:
+
+* the spine, a column of Metal4 trunks that carries the half's 16 array nets (sump, sumn,
+  outp, outn and the six switched plates of each bank) and one vss trunk;
+* the circuit block, rows of devices stacked from the top of the array downwards: the CMFB
+  bypass capacitors and sense resistors, the CMFB transistors, the OTA's loads, input pair
+  and current sinks, its nulling resistors and Miller capacitors, the reset switch, then the
+  switches of bank p and bank n;
+* the lane, a column of Metal4 trunks for every net that joins two rows or leaves the half.
+
+Below everything a channel of Metal3 tracks joins the two halves' shared nets (vss, vdd,
+vcm, rst and b0 to b5).
+
+Every row follows one pattern. Transistor rows carry their well tap on top, the devices with
+their diffusions aligned, and a channel of Metal3 tracks (one a net) below. Each device
+terminal drops a Metal4 stub into the channel: the gate from a Metal1 bar stacked up beside
+the device, source and drain from two Metal3 straps under the fingers. A net that stays in
+one row never leaves its channel. A net of two rows reaches a lane trunk, and an array net
+climbs to Metal5 at the right end of the channel and crosses to its spine trunk.
+
+Capacitor array
+---------------
+
+The 484 units of the pair (four banks of 121 units, cap_cmim of 4.805 um, which the
+generator draws 4.81 um square) form one
+array of 11 columns and 44 rows, surrounded by a ring of dummy units. The pitch is 6.81 um
+across and 8.12 um up. Each unit's top plate leaves upwards on TopMetal1 to a landing on
+Metal5, and its bottom plate has a Metal5 tab beside it, each with a Via4 down to a Metal4
+stub. The stubs run down to the row's tracks on Metal3, which lie under the bottom plates
+and lead to the spine of that row's channel.
+
+Rows alternate I, Q, Q, I, so both channels share one centroid at the array's centre.
+Within a channel, cells pair up through the centre (row r with row 43 - r, column c with
+column 10 - c). The two units of each pair belong to the same bank and bit, and bit 0's
+pair is split between bank p and bank n. Pairs are taken from the centre outwards and
+dealt to the banks and bits in proportion to their size, so every bit and the fixed part
+spread from the centre to the edge. Q rows repeat the pattern of their neighbouring I rows,
+so each I unit has its Q counterpart one row away.
+
+A grounded Metal5 grid runs between all bottom plates, so every unit sees the same
+surroundings and the plates of the I and Q rows are separated by grounded metal where the
+rows meet. Dummies have both plates on this grid. Each row's tracks are ordered as on the
+spine: sump, bank p's plates and outn, a grounded track, then outp, bank n's plates and
+sumn. The inputs of a half and its outputs therefore never run side by side.
+
+Devices
+-------
+
+Magic extracts one device a gate finger, so fingers are drawn wider than in the schematic
+where matching allows. Every size and drawn finger count is a parameter at the top of the
+script. The OTA's input pair is split into two halves a side and placed A B B A between two
+dummies. The bank switches are scaled with their bit. LVS compares total width after
+parallel devices are merged, so the drawn finger count need not equal the schematic's
+``ng``.
+
+.. list-table:: Device counts
+   :header-rows: 1
+
+   * - device
+     - schematic (both halves)
+     - extracted netlist
+   * - MOS
+     - 190 (608 gate fingers)
+     - 438
+   * - cap_cmim
+     - 492
+     - 606 (114 dummy units with both plates on vss)
+   * - rppd
+     - 8
+     - 36 (each sense resistor drawn as 8 segments in series)
+
+The extracted counts are from the netlist written by ``signoff run signoff/integrator_iq.toml
+--only drc,lvs,pex`` (configuration integrator_iq, kind analog, capacitance-only
+extraction), with the OTA and CMFB sizes that cells/ota.sp and cells/cmfb.sp held at the
+time. In the same run LVS matched 690 devices and 24 ports, the cell measured
+359.1 x 379.8 um (integrator_iq.area_um2 = 136,380) and the extracted wiring held 14.47 pF
+(integrator_iq.wiring_fF).
+
+Ports
+-----
+
+Every port is labelled in the top cell on metal drawn there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - sump_i, sumn_i, outp_i, outn_i (and _q)
+     - Metal4
+     - top end of the spine trunk
+   * - drivep_i, driven_i, ibias_i (and _q)
+     - Metal4
+     - top end of the lane trunk
+   * - vdd, vss, vcm, rst, b0 to b5
+     - Metal3
+     - bottom channel, at the array's centre line
+
+drivep and driven are the OTA's own outputs and are separate nets from outp and outn in the
+layout, as in the schematic. The level above joins them.
+
+Build
+-----
+
+The layout is built by::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integrator_iq.tcl
+
+which writes ``build/layout/integrator_iq.gds`` (``LAYOUT_OUT`` moves the folder). Magic
+writes rppd without EXTBlock (111/0), so the script ends by running ``layout/extblock.py``
+under ``$PYTHON_EXE``, which adds EXTBlock over each rppd's pSD area as the kit's own rppd
+PCell draws it. The picture above is made by::
+
+    $PYTHON_EXE layout/plot.py build/layout/integrator_iq.gds doc/integrator_iq_layout.png
+
+Limitations
+-----------
+
+The extracted core misses the core_stability row. The wiring capacitance raises the
+differential loop gain above 30 MHz and the phase margin at tt falls to 15 to 24 degrees,
+against 78 to 112 degrees for the schematic. The design notes record the runs and attempts.
+
+The top plates of vertically adjacent I and Q rows face each other on TopMetal1, where the
+1.64 um width and spacing rules leave no room for a grounded line between them. Their
+coupling appears in the extracted netlist, and the image-rejection rows read it from there.
+
+The circuit rows fill the upper two thirds of each side, so the lower third of the cell
+beside the array holds only trunks.
