@@ -5,14 +5,18 @@ from measure import MeasureError, hd3_dbc, read_table, tone
 
 TONE = 1e6
 PERIODS = 3
+CODES = [0, 63]
 
 
 def main():
-    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "hd3.txt"), ["outp", "outn"])
-    output = table["outp"] - table["outn"]
     try:
-        print(f"hd3_dbc = {hd3_dbc(table['x'], output, TONE, PERIODS):.6g}")
-        print(f"out_vpp = {2 * abs(tone(table['x'], output, TONE, PERIODS)):.6g}")
+        columns = [f"{side}{code}" for code in CODES for side in ("outp", "outn")]
+        table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "hd3.txt"), columns)
+        for code in CODES:
+            output = table[f"outp{code}"] - table[f"outn{code}"]
+            print(f"hd3_dbc = {hd3_dbc(table['x'], output, TONE, PERIODS):.6g}")
+            print(f"out_vpp = {2 * abs(tone(table['x'], output, TONE, PERIODS)):.6g}")
+            print(f"code {code}: figures above")
     except MeasureError as error:
         print(f"hd3_dbc not made: {error}")
         return 1

@@ -1,6 +1,8 @@
 """Figures taken from ngspice results: cutoff, gain, image rejection, noise, HD3, phase margin, cycles."""
 
 import math
+import pathlib
+import re
 
 import numpy as np
 
@@ -75,21 +77,28 @@ def f3db(freq, h, reference=100e3):
     return 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
 
 
-def image_rejection_db(h_i, h_q):
-    """Image rejection of an I/Q pair whose responses at one frequency are h_i and h_q.
+def image_rejection_db(response):
+    """Image rejection of an I/Q pair for a quadrature input, from its 2 x 2 response at one frequency.
 
-    With g = h_q / h_i the wanted and image sidebands go as |1 + g| and |1 - g|.
-    Identical responses have no image, which a mismatch sample cannot give, so that fails.
+    response[a][b] is output a for input b driven alone (0 is I, 1 is Q), crosstalk included.
+    For a tone at +f or -f (Q = +sin or -sin) the wanted and image sidebands go as
+    |h_ii + h_qq + js(h_qi - h_iq)| and |h_ii - h_qq - js(h_iq + h_qi)| with s = +1 or -1,
+    and the worse of the two is returned. No image at all means that no mismatch acted, so that fails.
     """
-    h_i = complex(h_i)
-    h_q = complex(h_q)
-    if not (np.isfinite(h_i) and np.isfinite(h_q)) or h_i == 0 or h_q == 0:
+    try:
+        h = np.asarray(response, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"image_rejection_db: {error}") from error
+    if h.shape != (2, 2):
+        raise MeasureError(f"image_rejection_db: need a 2 x 2 response, got shape {h.shape}")
+    if not np.all(np.isfinite(h)) or h[0, 0] == 0 or h[1, 1] == 0:
         raise MeasureError("image_rejection_db: a response is zero or not finite")
-    ratio = h_q / h_i
-    image = abs(1 - ratio)
-    if image < 1e-12:
-        raise MeasureError("image_rejection_db: I and Q are identical")
-    return 20 * math.log10(abs(1 + ratio) / image)
+    sides = [(abs(h[0, 0] + h[1, 1] + 1j * s * (h[1, 0] - h[0, 1])),
+              abs(h[0, 0] - h[1, 1] - 1j * s * (h[0, 1] + h[1, 0]))) for s in (1, -1)]
+    rejections = [20 * math.log10(wanted / image) for wanted, image in sides if image > 1e-12 * wanted]
+    if not rejections:
+        raise MeasureError("image_rejection_db: I and Q are identical and uncoupled")
+    return min(rejections)
 
 
 def input_noise_uvrms(freq, density, gain, f_low=0.1e6, f_high=10e6):
@@ -182,6 +191,42 @@ def calibration_cycles(t, clk, rst_n, done, strobe, threshold, bits=6):
     return int(np.count_nonzero((edges > release) & (edges <= finish)))
 
 
+def falling_edges(t, v, threshold):
+    return rising_edges(t, -np.asarray(v, dtype=float), -threshold)
+
+
+def bit_trials(t, ramp, az, share, strobe, cmp, threshold):
+    """Start level, swing and decision of every bit trial of a calibration, one a strobe.
+
+    The start is the differential ramp where az last fell before the strobe, the swing its change
+    up to the strobe, as the comparator sees it, and the decision cmp (1 or 0) midway between the
+    strobe's fall and the next strobe. A share edge must lie between the start and the strobe.
+    """
+    t, ramp = _series(t, ramp, "bit_trials")
+    ramp = np.asarray(ramp, dtype=float)
+    starts = falling_edges(t, az, threshold)
+    shares = rising_edges(t, share, threshold)
+    strobes = rising_edges(t, strobe, threshold)
+    strobe_ends = falling_edges(t, strobe, threshold)
+    if strobes.size == 0:
+        raise MeasureError("bit_trials: no strobe")
+    trials = []
+    for index, fire in enumerate(strobes):
+        following = strobes[index + 1] if index + 1 < strobes.size else t[-1]
+        start = starts[starts < fire]
+        if start.size == 0:
+            raise MeasureError(f"bit_trials: no auto-zero before strobe {index}")
+        end = shares[(shares > start[-1]) & (shares < fire)]
+        release = strobe_ends[(strobe_ends > fire) & (strobe_ends < following)]
+        if end.size != 1 or release.size != 1:
+            raise MeasureError(f"bit_trials: strobe {index} lacks one share before it or its own fall")
+        level = np.interp(start[-1], t, ramp)
+        swing = np.interp(fire, t, ramp) - level
+        decision = int(np.interp((release[0] + following) / 2, t, cmp) > threshold)
+        trials.append((level, swing, decision))
+    return trials
+
+
 # loop gain
 
 def phase_margin_deg(freq, loop_gain):
@@ -203,3 +248,49 @@ def phase_margin_deg(freq, loop_gain):
     fraction = db[i] / (db[i] - db[i + 1])
     crossing_phase = phase[i] + fraction * (phase[i + 1] - phase[i])
     return 180 + crossing_phase, 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
+
+
+# printed figures
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(?=\s|$)")
+
+
+def read_figures(path):
+    """Figures printed as 'name = number' in a bench's log, each name with its values in order.
+
+    A line 'name = ' followed by anything but a number is a figure that failed, so it fails here.
+    """
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        number = _NUMBER.match(match.group(2))
+        if not number:
+            raise MeasureError(f"{path}: figure {match.group(1)} has no number: {line.strip()!r}")
+        value = float(number.group(0))
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: figure {match.group(1)} is not finite")
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def farthest(values, target):
+    """The value farthest from target, on either side."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("farthest: need one or more finite values")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def share_at_least(values, limit):
+    """Fraction of values at or above limit."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("share_at_least: need one or more finite values")
+    return float(np.count_nonzero(values >= limit)) / values.size

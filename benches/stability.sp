@@ -1,162 +1,125 @@
 integrator and cmfb loop stability, codes 0 and 63, each filter position with its load
+.include $ROOT/cells/filter_iq.sp
+.include $ROOT/benches/loads.sp
 
-* each case has its own vcm and bias, because an injection would disturb a shared one
-* integrators without a resistor across the bank get 100 kohm there, only to give the operating
-* point a dc path; its pole sits near 0.4 mhz, three decades below the unity-gain frequency
-* each case is opened between the ota's outputs and everything they drive, in two copies that
-* inject a voltage and a current into the p side alone (middlebrook); the circuit is symmetric,
-* so p minus n gives the differential response and p plus n the common-mode one
-.include $ROOT/cells/integrator.sp
-
-* newton needs a guess for every case, and the bank switches slow it down further, so the first
-* operating point gets more iterations; the guesses follow the operating point over the corners
-.option itl1=500
-
+* Each case is one integrator_iq opened between its ota outputs and everything they drive. The
+* i half takes a voltage injection and the q half a current injection (middlebrook), both on the
+* p side alone; the halves and their loads are alike, so p minus n gives the differential loop
+* and p plus n the common-mode one. vcm is ideal here so that no case disturbs another.
 .subckt probe drivep driven outp outn v=0 i=0
 vpp outp drivep dc 0 ac {v}
 vpn outn driven dc 0
 ipp 0 drivep dc 0 ac {i}
 .ends
 
-.subckt unit a b vss
-xr a b vss rppd w=1u l=19.2u b=0
+.subckt halves vdd vcm rst b0 b1 b2 b3 b4 b5 sump_i sumn_i outp_i outn_i sump_q sumn_q outp_q outn_q
+iref_i vdd ibias_i dc 10u
+iref_q vdd ibias_q dc 10u
+xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i drivep_i driven_i outp_i outn_i
++ sump_q sumn_q drivep_q driven_q outp_q outn_q rst b0 b1 b2 b3 b4 b5 integrator_iq
+xprobe_i drivep_i driven_i outp_i outn_i probe v=1
+xprobe_q drivep_q driven_q outp_q outn_q probe i=1
+.nodeset v(drivep_i)=0.65 v(driven_i)=0.65 v(drivep_q)=0.65 v(driven_q)=0.65
 .ends
 
-* lossy integrator: r/2.51 in, rf1 across the bank, r2 of the next stage
-.subckt lossy vdd b0 b1 b2 b3 b4 b5 v=0 i=0 on=0
-iref vdd ibias dc 10u
-vcmsrc vcmin 0 0.65
-rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
-xprobe drivep driven outp outn probe v={v} i={i}
-.nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
-.nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
-.nodeset v(xint.xota.tail)={0.57*vdd-0.39} v(xint.xcmfb.tail)={0.57*vdd-0.41} v(xint.xcmfb.dump)={1.25*vdd-1.02}
-.nodeset v(ibias)={0.99-0.533*vdd} v(xint.xota.pbias)={1.2*vdd-1.0} v(xint.xcmfb.mirror)=0.43
-.nodeset v(xint.xbankp.plate0)=0.65 v(xint.xbankp.plate1)=0.65 v(xint.xbankp.plate2)=0.65 v(xint.xbankp.plate3)=0.65 v(xint.xbankp.plate4)=0.65 v(xint.xbankp.plate5)=0.65 v(xint.xbankn.plate0)=0.65 v(xint.xbankn.plate1)=0.65 v(xint.xbankn.plate2)=0.65 v(xint.xbankn.plate3)=0.65 v(xint.xbankn.plate4)=0.65 v(xint.xbankn.plate5)=0.65
-.nodeset v(xint.xbankp.b0n)={vdd*(1-on)} v(xint.xbankp.b1n)={vdd*(1-on)} v(xint.xbankp.b2n)={vdd*(1-on)} v(xint.xbankp.b3n)={vdd*(1-on)} v(xint.xbankp.b4n)={vdd*(1-on)} v(xint.xbankp.b5n)={vdd*(1-on)} v(xint.xbankn.b0n)={vdd*(1-on)} v(xint.xbankn.b1n)={vdd*(1-on)} v(xint.xbankn.b2n)={vdd*(1-on)} v(xint.xbankn.b3n)={vdd*(1-on)} v(xint.xbankn.b4n)={vdd*(1-on)} v(xint.xbankn.b5n)={vdd*(1-on)}
-xrinp vcm sump 0 rppd w=1u l=7.6u b=0
-xrinn vcm sumn 0 rppd w=1u l=7.6u b=0
-xrfp sump outn 0 unit
-xrfn sumn outp 0 unit
-xr2p outp vcm 0 unit
-xr2n outn vcm 0 unit
+* lossy integrator fed from the 50 ohm source, tow-thomas a's input as its load
+.subckt lossy_side vcm sump sumn outp outn
+rsp vcm inp 50
+rsn vcm inn 50
+xnet inp inn sump sumn outp outn 0 lossy_network
+xload outp outn vcm vcm vcm vcm 0 biquad_a_network
 .ends
 
-* tow-thomas a: r2 in, rq across the bank, feedback r from b, r3 of the next stage
-.subckt biquad_a vdd b0 b1 b2 b3 b4 b5 v=0 i=0 on=0
-iref vdd ibias dc 10u
-vcmsrc vcmin 0 0.65
-rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
-xprobe drivep driven outp outn probe v={v} i={i}
-.nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
-.nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
-.nodeset v(xint.xota.tail)={0.57*vdd-0.39} v(xint.xcmfb.tail)={0.57*vdd-0.41} v(xint.xcmfb.dump)={1.25*vdd-1.02}
-.nodeset v(ibias)={0.99-0.533*vdd} v(xint.xota.pbias)={1.2*vdd-1.0} v(xint.xcmfb.mirror)=0.43
-.nodeset v(xint.xbankp.plate0)=0.65 v(xint.xbankp.plate1)=0.65 v(xint.xbankp.plate2)=0.65 v(xint.xbankp.plate3)=0.65 v(xint.xbankp.plate4)=0.65 v(xint.xbankp.plate5)=0.65 v(xint.xbankn.plate0)=0.65 v(xint.xbankn.plate1)=0.65 v(xint.xbankn.plate2)=0.65 v(xint.xbankn.plate3)=0.65 v(xint.xbankn.plate4)=0.65 v(xint.xbankn.plate5)=0.65
-.nodeset v(xint.xbankp.b0n)={vdd*(1-on)} v(xint.xbankp.b1n)={vdd*(1-on)} v(xint.xbankp.b2n)={vdd*(1-on)} v(xint.xbankp.b3n)={vdd*(1-on)} v(xint.xbankp.b4n)={vdd*(1-on)} v(xint.xbankp.b5n)={vdd*(1-on)} v(xint.xbankn.b0n)={vdd*(1-on)} v(xint.xbankn.b1n)={vdd*(1-on)} v(xint.xbankn.b2n)={vdd*(1-on)} v(xint.xbankn.b3n)={vdd*(1-on)} v(xint.xbankn.b4n)={vdd*(1-on)} v(xint.xbankn.b5n)={vdd*(1-on)}
-xr2p vcm sump 0 unit
-xr2n vcm sumn 0 unit
-xrbp vcm sump 0 unit
-xrbn vcm sumn 0 unit
-xrqp sump outn 0 unit
-xrqn sumn outp 0 unit
-xr3p outp vcm 0 unit
-xr3n outn vcm 0 unit
+* tow-thomas a with the feedback from b, tow-thomas b's input as its load
+.subckt biquad_a_side vcm sump sumn outp outn
+xnet vcm vcm sump sumn outp outn 0 biquad_a_network
+xfeedback vcm vcm sump sumn 0 biquad_feedback
+xload outp outn vcm vcm 0 biquad_b_network
 .ends
 
-* tow-thomas b: r3 in, feedback r to a, adc input 1 pf a side and 20 kohm differential
-.subckt biquad_b vdd b0 b1 b2 b3 b4 b5 v=0 i=0 on=0
-iref vdd ibias dc 10u
-vcmsrc vcmin 0 0.65
-rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn 0 b0 b1 b2 b3 b4 b5 integrator
-xprobe drivep driven outp outn probe v={v} i={i}
-.nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
-.nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
-.nodeset v(xint.xota.tail)={0.57*vdd-0.39} v(xint.xcmfb.tail)={0.57*vdd-0.41} v(xint.xcmfb.dump)={1.25*vdd-1.02}
-.nodeset v(ibias)={0.99-0.533*vdd} v(xint.xota.pbias)={1.2*vdd-1.0} v(xint.xcmfb.mirror)=0.43
-.nodeset v(xint.xbankp.plate0)=0.65 v(xint.xbankp.plate1)=0.65 v(xint.xbankp.plate2)=0.65 v(xint.xbankp.plate3)=0.65 v(xint.xbankp.plate4)=0.65 v(xint.xbankp.plate5)=0.65 v(xint.xbankn.plate0)=0.65 v(xint.xbankn.plate1)=0.65 v(xint.xbankn.plate2)=0.65 v(xint.xbankn.plate3)=0.65 v(xint.xbankn.plate4)=0.65 v(xint.xbankn.plate5)=0.65
-.nodeset v(xint.xbankp.b0n)={vdd*(1-on)} v(xint.xbankp.b1n)={vdd*(1-on)} v(xint.xbankp.b2n)={vdd*(1-on)} v(xint.xbankp.b3n)={vdd*(1-on)} v(xint.xbankp.b4n)={vdd*(1-on)} v(xint.xbankp.b5n)={vdd*(1-on)} v(xint.xbankn.b0n)={vdd*(1-on)} v(xint.xbankn.b1n)={vdd*(1-on)} v(xint.xbankn.b2n)={vdd*(1-on)} v(xint.xbankn.b3n)={vdd*(1-on)} v(xint.xbankn.b4n)={vdd*(1-on)} v(xint.xbankn.b5n)={vdd*(1-on)}
-xr3p vcm sump 0 unit
-xr3n vcm sumn 0 unit
-xrfp outp vcm 0 unit
-xrfn outn vcm 0 unit
-xradcp outp adc 0 rppd w=1u l=38.4u b=0
-xradcn outn adc 0 rppd w=1u l=38.4u b=0
-cadcp outp 0 1p
-cadcn outn 0 1p
+* tow-thomas b with the feedback to a and the adc as its load; 100 kohm across each bank gives
+* the operating point a dc path, and its pole sits three decades below the loop's unity gain
+.subckt biquad_b_side vcm sump sumn outp outn
+xnet vcm vcm sump sumn 0 biquad_b_network
+xload outp outn vcm vcm 0 biquad_feedback
+xadc outp outn 0 adc_load
 rdcp sump outn 100k
 rdcn sumn outp 100k
 .ends
 
-* replica: inputs steered away, comparator ramp capacitors on the outputs
-.subckt replica vdd rst b0 b1 b2 b3 b4 b5 v=0 i=0 on=0
-iref vdd ibias dc 10u
-vcmsrc vcmin 0 0.65
-rcm vcmin vcm 50
-xint vdd 0 ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5 integrator
-xprobe drivep driven outp outn probe v={v} i={i}
-.nodeset v(outp)=0.66 v(outn)=0.66 v(drivep)=0.66 v(driven)=0.66 v(sump)=0.66 v(sumn)=0.66 v(xint.kick)=0.02
-.nodeset v(xint.xota.firstn)={1.57*vdd-1.26} v(xint.xota.firstp)={1.57*vdd-1.26} v(xint.cmc)={1.35*vdd-1.17}
-.nodeset v(xint.xota.tail)={0.57*vdd-0.39} v(xint.xcmfb.tail)={0.57*vdd-0.41} v(xint.xcmfb.dump)={1.25*vdd-1.02}
-.nodeset v(ibias)={0.99-0.533*vdd} v(xint.xota.pbias)={1.2*vdd-1.0} v(xint.xcmfb.mirror)=0.43
-.nodeset v(xint.xbankp.plate0)=0.65 v(xint.xbankp.plate1)=0.65 v(xint.xbankp.plate2)=0.65 v(xint.xbankp.plate3)=0.65 v(xint.xbankp.plate4)=0.65 v(xint.xbankp.plate5)=0.65 v(xint.xbankn.plate0)=0.65 v(xint.xbankn.plate1)=0.65 v(xint.xbankn.plate2)=0.65 v(xint.xbankn.plate3)=0.65 v(xint.xbankn.plate4)=0.65 v(xint.xbankn.plate5)=0.65
-.nodeset v(xint.xbankp.b0n)={vdd*(1-on)} v(xint.xbankp.b1n)={vdd*(1-on)} v(xint.xbankp.b2n)={vdd*(1-on)} v(xint.xbankp.b3n)={vdd*(1-on)} v(xint.xbankp.b4n)={vdd*(1-on)} v(xint.xbankp.b5n)={vdd*(1-on)} v(xint.xbankn.b0n)={vdd*(1-on)} v(xint.xbankn.b1n)={vdd*(1-on)} v(xint.xbankn.b2n)={vdd*(1-on)} v(xint.xbankn.b3n)={vdd*(1-on)} v(xint.xbankn.b4n)={vdd*(1-on)} v(xint.xbankn.b5n)={vdd*(1-on)}
+* replica: steering switches off with their drains on the summing nodes, the comparator's ramp
+* capacitors on the outputs (bottom plate on the ramp, as drawn there)
+.subckt replica_side vdd vcm sump sumn outp outn
+xmfp sump vdd vcm vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmcn sump vdd vcm vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmfn sumn vdd vcm vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xmcp sumn vdd vcm vcm sg13_lv_pmos w=160u l=0.13u ng=16
+xcp vcm outp cap_cmim w=31u l=31u
+xcn vcm outn cap_cmim w=31u l=31u
 rdcp sump outn 100k
 rdcn sumn outp 100k
-crampp outp 0 1.5p
-crampn outn 0 1.5p
 .ends
+
+* Newton needs more iterations and a path to ground at every node to find the operating point
+* of ten cases at slow_cold; without them ngspice falls back to a transient. 10 gohm moves no margin.
+.option rshunt=1e10 itl1=500
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
+vcm vcm 0 0.65
 
-* code 0 and 63, each with voltage and current injection
-xlossy0v vdd 0 0 0 0 0 0 lossy v=1
-xlossy0i vdd 0 0 0 0 0 0 lossy i=1
-xlossy63v vdd hi hi hi hi hi hi lossy v=1 on=1
-xlossy63i vdd hi hi hi hi hi hi lossy i=1 on=1
-xbqa0v vdd 0 0 0 0 0 0 biquad_a v=1
-xbqa0i vdd 0 0 0 0 0 0 biquad_a i=1
-xbqa63v vdd hi hi hi hi hi hi biquad_a v=1 on=1
-xbqa63i vdd hi hi hi hi hi hi biquad_a i=1 on=1
-xbqb0v vdd 0 0 0 0 0 0 biquad_b v=1
-xbqb0i vdd 0 0 0 0 0 0 biquad_b i=1
-xbqb63v vdd hi hi hi hi hi hi biquad_b v=1 on=1
-xbqb63i vdd hi hi hi hi hi hi biquad_b i=1 on=1
-xhold0v vdd 0 0 0 0 0 0 0 replica v=1
-xhold0i vdd 0 0 0 0 0 0 0 replica i=1
-xhold63v vdd 0 hi hi hi hi hi hi replica v=1 on=1
-xhold63i vdd 0 hi hi hi hi hi hi replica i=1 on=1
-xreset0v vdd hi 0 0 0 0 0 0 replica v=1
-xreset0i vdd hi 0 0 0 0 0 0 replica i=1
-xreset63v vdd hi hi hi hi hi hi hi replica v=1 on=1
-xreset63i vdd hi hi hi hi hi hi hi replica i=1 on=1
+* code 0 and 63 in each position
+xlossy0 vdd vcm 0 0 0 0 0 0 0 lossy0_sp_i lossy0_sn_i lossy0_op_i lossy0_on_i lossy0_sp_q lossy0_sn_q lossy0_op_q lossy0_on_q halves
+xlossy0_i vcm lossy0_sp_i lossy0_sn_i lossy0_op_i lossy0_on_i lossy_side
+xlossy0_q vcm lossy0_sp_q lossy0_sn_q lossy0_op_q lossy0_on_q lossy_side
+xlossy63 vdd vcm 0 hi hi hi hi hi hi lossy63_sp_i lossy63_sn_i lossy63_op_i lossy63_on_i lossy63_sp_q lossy63_sn_q lossy63_op_q lossy63_on_q halves
+xlossy63_i vcm lossy63_sp_i lossy63_sn_i lossy63_op_i lossy63_on_i lossy_side
+xlossy63_q vcm lossy63_sp_q lossy63_sn_q lossy63_op_q lossy63_on_q lossy_side
+
+xbqa0 vdd vcm 0 0 0 0 0 0 0 bqa0_sp_i bqa0_sn_i bqa0_op_i bqa0_on_i bqa0_sp_q bqa0_sn_q bqa0_op_q bqa0_on_q halves
+xbqa0_i vcm bqa0_sp_i bqa0_sn_i bqa0_op_i bqa0_on_i biquad_a_side
+xbqa0_q vcm bqa0_sp_q bqa0_sn_q bqa0_op_q bqa0_on_q biquad_a_side
+xbqa63 vdd vcm 0 hi hi hi hi hi hi bqa63_sp_i bqa63_sn_i bqa63_op_i bqa63_on_i bqa63_sp_q bqa63_sn_q bqa63_op_q bqa63_on_q halves
+xbqa63_i vcm bqa63_sp_i bqa63_sn_i bqa63_op_i bqa63_on_i biquad_a_side
+xbqa63_q vcm bqa63_sp_q bqa63_sn_q bqa63_op_q bqa63_on_q biquad_a_side
+
+xbqb0 vdd vcm 0 0 0 0 0 0 0 bqb0_sp_i bqb0_sn_i bqb0_op_i bqb0_on_i bqb0_sp_q bqb0_sn_q bqb0_op_q bqb0_on_q halves
+xbqb0_i vcm bqb0_sp_i bqb0_sn_i bqb0_op_i bqb0_on_i biquad_b_side
+xbqb0_q vcm bqb0_sp_q bqb0_sn_q bqb0_op_q bqb0_on_q biquad_b_side
+xbqb63 vdd vcm 0 hi hi hi hi hi hi bqb63_sp_i bqb63_sn_i bqb63_op_i bqb63_on_i bqb63_sp_q bqb63_sn_q bqb63_op_q bqb63_on_q halves
+xbqb63_i vcm bqb63_sp_i bqb63_sn_i bqb63_op_i bqb63_on_i biquad_b_side
+xbqb63_q vcm bqb63_sp_q bqb63_sn_q bqb63_op_q bqb63_on_q biquad_b_side
+
+xhold0 vdd vcm 0 0 0 0 0 0 0 hold0_sp_i hold0_sn_i hold0_op_i hold0_on_i hold0_sp_q hold0_sn_q hold0_op_q hold0_on_q halves
+xhold0_i vdd vcm hold0_sp_i hold0_sn_i hold0_op_i hold0_on_i replica_side
+xhold0_q vdd vcm hold0_sp_q hold0_sn_q hold0_op_q hold0_on_q replica_side
+xhold63 vdd vcm 0 hi hi hi hi hi hi hold63_sp_i hold63_sn_i hold63_op_i hold63_on_i hold63_sp_q hold63_sn_q hold63_op_q hold63_on_q halves
+xhold63_i vdd vcm hold63_sp_i hold63_sn_i hold63_op_i hold63_on_i replica_side
+xhold63_q vdd vcm hold63_sp_q hold63_sn_q hold63_op_q hold63_on_q replica_side
+
+xreset0 vdd vcm hi 0 0 0 0 0 0 reset0_sp_i reset0_sn_i reset0_op_i reset0_on_i reset0_sp_q reset0_sn_q reset0_op_q reset0_on_q halves
+xreset0_i vdd vcm reset0_sp_i reset0_sn_i reset0_op_i reset0_on_i replica_side
+xreset0_q vdd vcm reset0_sp_q reset0_sn_q reset0_op_q reset0_on_q replica_side
+xreset63 vdd vcm hi hi hi hi hi hi hi reset63_sp_i reset63_sn_i reset63_op_i reset63_on_i reset63_sp_q reset63_sn_q reset63_op_q reset63_on_q halves
+xreset63_i vdd vcm reset63_sp_i reset63_sn_i reset63_op_i reset63_on_i replica_side
+xreset63_q vdd vcm reset63_sp_q reset63_sn_q reset63_op_q reset63_on_q replica_side
 
 .control
 set num_threads=1
 set cases = ( lossy0 lossy63 bqa0 bqa63 bqb0 bqb63 hold0 hold63 reset0 reset63 )
-save v(xlossy0v.xint.xota.tail)
 foreach c $cases
-  save v(x{$c}v.drivep) v(x{$c}v.driven) v(x{$c}v.outp) v(x{$c}v.outn)
-  save v.x{$c}i.xprobe.vpp#branch v.x{$c}i.xprobe.vpn#branch
+  save v(x{$c}.drivep_i) v(x{$c}.driven_i) v({$c}_op_i) v({$c}_on_i)
+  save v.x{$c}.xprobe_q.vpp#branch v.x{$c}.xprobe_q.vpn#branch
 end
 op
-let vds = v(xlossy0v.xint.xota.tail)
-if vds > 0.01
-  let vds = vds*1000
-  echo "tail_vds_mv = $&vds"
-end
 ac dec 20 1e3 1e10
 
 foreach c $cases
   foreach mode 1 -1
-    let drive = v(x{$c}v.drivep) - $mode*v(x{$c}v.driven)
-    let load = v(x{$c}v.outp) - $mode*v(x{$c}v.outn)
+    let drive = v(x{$c}.drivep_i) - $mode*v(x{$c}.driven_i)
+    let load = v({$c}_op_i) - $mode*v({$c}_on_i)
     let tv = -drive/load
-    let share = -(v.x{$c}i.xprobe.vpp#branch - $mode*v.x{$c}i.xprobe.vpn#branch)
+    let share = -(v.x{$c}.xprobe_q.vpp#branch - $mode*v.x{$c}.xprobe_q.vpn#branch)
     let ti = (1 - share)/share
     let t = (tv*ti - 1)/(tv + ti + 2)
     if $mode > 0

@@ -8,17 +8,19 @@ xc2 outn sense cap_cmim w=5.8u l=5.8u
 
 * error amplifier
 xm1 tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 40 ua from the ota's reference
-xm2 cmc sense tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ; wide for gm, which sets the cm offset
-xm3 dump vcm tail vss sg13_lv_nmos w=8u l=0.5u ng=2
-xm4 cmc cmc vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 ; 1/2.5 of each controlled load
-xm5 dump dump vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1
+xm2 cmc sense tail vss sg13_lv_nmos w=6u l=0.5u ng=1
+xm3 dump vcm tail vss sg13_lv_nmos w=6u l=0.5u ng=1
+xm4 cmc cmc vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; half of each controlled load; wide so that xm2 stays saturated at ff, 1.08 v, 85 c
+xm5 dump dump vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 
 * start-up
-* with the outputs far below vcm the input pair may be off for good, because the fixed loads then
-* hold the first stage at vdd; kick rises once the vcm side carries four times the sense side's
-* current, whatever the tail current, and the ota then pulls its first stage down
-xm6 kick dump vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; half of the vcm side
-xm8 mirror cmc vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; half of the sense side
+* With the outputs far below vcm the input pair may be off for good, because the loads then
+* hold the first stage at vdd. Kick rises once the vcm side carries four times the sense side's
+* current, whatever the tail current, and the ota then pulls its first stage down. With the
+* outputs stuck high the sense side takes the whole tail, and the controlled loads then give
+* 1.4 times the pair's current, which pulls the first stage up.
+xm6 kick dump vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ; half of the vcm side
+xm8 mirror cmc vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ; half of the sense side
 xm9 mirror mirror vss vss sg13_lv_nmos w=2u l=1u ng=1
 xm7 kick mirror vss vss sg13_lv_nmos w=8u l=1u ng=2 ; four times the sense side
 

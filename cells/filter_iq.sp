@@ -1,5 +1,35 @@
 .include $ROOT/cells/integrator_iq.sp
 
+* lossy integrator: input resistors, rf across the bank
+* 1902 ohm plus the 50 ohm source is R/2.56 rather than R/2.51, which makes up the 0.26 dB that
+* the otas' finite gain takes from the 8 dB passband
+.subckt lossy_network inp inn sump sumn outp outn vss
+xrinp inp sump vss rppd w=2u l=14.45u b=0
+xrinn inn sumn vss rppd w=2u l=14.45u b=0
+xrfp outn sump vss rppd w=2u l=38.4u b=0
+xrfn outp sumn vss rppd w=2u l=38.4u b=0
+.ends
+
+* tow-thomas a: r2 from the lossy integrator, rq across the bank
+.subckt biquad_a_network inp inn sump sumn outp outn vss
+xr2p inp sump vss rppd w=2u l=38.4u b=0
+xr2n inn sumn vss rppd w=2u l=38.4u b=0
+xrqp outn sump vss rppd w=2u l=38.4u b=0
+xrqn outp sumn vss rppd w=2u l=38.4u b=0
+.ends
+
+* tow-thomas b: r3 from tow-thomas a
+.subckt biquad_b_network inp inn sump sumn vss
+xr3p inp sump vss rppd w=2u l=38.4u b=0
+xr3n inn sumn vss rppd w=2u l=38.4u b=0
+.ends
+
+* tow-thomas b back to a, crossed so the biquad loop is negative
+.subckt biquad_feedback outp outn sump sumn vss
+xrfbp outn sump vss rppd w=2u l=38.4u b=0
+xrfbn outp sumn vss rppd w=2u l=38.4u b=0
+.ends
+
 .subckt filter_iq vdd vss vcm inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 + ib0 ib1 ib2 ib3 ib4 ib5 b0 b1 b2 b3 b4 b5
 
@@ -15,36 +45,16 @@ xs3 vdd vss ib4 ib5 vcm s3p_i s3n_i outp_i outn_i outp_i outn_i
 + vss b0 b1 b2 b3 b4 b5 integrator_iq
 
 * i channel network
-* 1844 ohm plus the 50 ohm source is R/2.64, which restores the 0.46 dB that the otas' 47 dB loop gain takes from the 8 dB passband
-xrin1p_i inp_i s1p_i vss rppd w=2u l=14.0u b=0
-xrin1n_i inn_i s1n_i vss rppd w=2u l=14.0u b=0
-xrf1p_i o1n_i s1p_i vss rppd w=2u l=38.4u b=0
-xrf1n_i o1p_i s1n_i vss rppd w=2u l=38.4u b=0
-xr2p_i o1p_i s2p_i vss rppd w=2u l=38.4u b=0
-xr2n_i o1n_i s2n_i vss rppd w=2u l=38.4u b=0
-xrqp_i o2n_i s2p_i vss rppd w=2u l=38.4u b=0
-xrqn_i o2p_i s2n_i vss rppd w=2u l=38.4u b=0
-xr3p_i o2p_i s3p_i vss rppd w=2u l=38.4u b=0
-xr3n_i o2n_i s3n_i vss rppd w=2u l=38.4u b=0
-* crossed, so the biquad loop is negative
-xrfbp_i outn_i s2p_i vss rppd w=2u l=38.4u b=0
-xrfbn_i outp_i s2n_i vss rppd w=2u l=38.4u b=0
+xn1_i inp_i inn_i s1p_i s1n_i o1p_i o1n_i vss lossy_network
+xn2_i o1p_i o1n_i s2p_i s2n_i o2p_i o2n_i vss biquad_a_network
+xn3_i o2p_i o2n_i s3p_i s3n_i vss biquad_b_network
+xfb_i outp_i outn_i s2p_i s2n_i vss biquad_feedback
 
 * q channel network
-* 1844 ohm plus the 50 ohm source is R/2.64, which restores the 0.46 dB that the otas' 47 dB loop gain takes from the 8 dB passband
-xrin1p_q inp_q s1p_q vss rppd w=2u l=14.0u b=0
-xrin1n_q inn_q s1n_q vss rppd w=2u l=14.0u b=0
-xrf1p_q o1n_q s1p_q vss rppd w=2u l=38.4u b=0
-xrf1n_q o1p_q s1n_q vss rppd w=2u l=38.4u b=0
-xr2p_q o1p_q s2p_q vss rppd w=2u l=38.4u b=0
-xr2n_q o1n_q s2n_q vss rppd w=2u l=38.4u b=0
-xrqp_q o2n_q s2p_q vss rppd w=2u l=38.4u b=0
-xrqn_q o2p_q s2n_q vss rppd w=2u l=38.4u b=0
-xr3p_q o2p_q s3p_q vss rppd w=2u l=38.4u b=0
-xr3n_q o2n_q s3n_q vss rppd w=2u l=38.4u b=0
-* crossed, so the biquad loop is negative
-xrfbp_q outn_q s2p_q vss rppd w=2u l=38.4u b=0
-xrfbn_q outp_q s2n_q vss rppd w=2u l=38.4u b=0
+xn1_q inp_q inn_q s1p_q s1n_q o1p_q o1n_q vss lossy_network
+xn2_q o1p_q o1n_q s2p_q s2n_q o2p_q o2n_q vss biquad_a_network
+xn3_q o2p_q o2n_q s3p_q s3n_q vss biquad_b_network
+xfb_q outp_q outn_q s2p_q s2n_q vss biquad_feedback
 
 * estimated wire loads between stages
 cw_o1p_i o1p_i vss 40f

@@ -2,31 +2,35 @@
 
 * bias
 xm0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; 2.5 ua/um, sets every mirror's density
-xm1 pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; 10 ua into the load reference
-xm2 pbias pbias vdd vdd sg13_lv_pmos w=1.4u l=1u ng=1 ; load reference, 1/5.7 of a fixed load
+xm1 pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+xm2 pbias pbias vdd vdd sg13_lv_pmos w=6.5u l=3u ng=1 ; 6.5 rather than 6 um, because xm1 sits at a larger vds than xm0 and gives about 7 % more
+xm18 cbias pbias vdd vdd sg13_lv_pmos w=6.5u l=3u ng=1
+xm19 cbias cbias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; quarter-length diode, leaves the sinks about 0.24 v
 
 * input pair
-xm3 tail ibias vss vss sg13_lv_nmos w=80u l=1u ng=16 ; 200 ua, long for the mirror, vds 0.22 v at slow_cold
-xm4 firstn inp tail vss sg13_lv_nmos w=48u l=0.5u ng=12 ; moderate inversion for gm at a low tail
-xm5 firstp inn tail vss sg13_lv_nmos w=48u l=0.5u ng=12
+xm3 tail ibias vss vss sg13_lv_nmos w=80u l=1u ng=20 ; 200 ua, fingers as wide as the reference's
+xm4 firstn inp tail vss sg13_lv_nmos w=64u l=1.5u ng=8 ; 96 um2 for flicker, and 1.5 um because its output resistance sets the first stage's gain
+xm5 firstp inn tail vss sg13_lv_nmos w=64u l=1.5u ng=8
 
 * first-stage loads, fixed and from the cmfb
-xm6 firstn pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 57 ua, long for low gm and flicker
-xm7 firstp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xm8 firstn cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 43 ua at balance, short to keep the cmfb pole high
-xm9 firstp cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xm6 firstn pbias vdd vdd sg13_lv_pmos w=36u l=3u ng=6 ; 60 ua, long for flicker and wide for saturation at ff, 1.08 v, 85 c
+xm7 firstp pbias vdd vdd sg13_lv_pmos w=36u l=3u ng=6
+xm8 firstn cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=4 ; 40 ua at balance and 80 ua at most, so both loads reach 1.4 times the pair's current
+xm9 firstp cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * second stage
-xm10 outp firstn vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16 ; wide for 0.23 v headroom at the top of the swing
-xm11 outn firstp vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16
-xm12 outp ibias vss vss sg13_lv_nmos w=120u l=1u ng=24 ; 300 ua
-xm13 outn ibias vss vss sg13_lv_nmos w=120u l=1u ng=24
+xm10 outp firstn vdd vdd sg13_lv_pmos w=192u l=0.3u ng=16 ; 2 ua/um, holds the first stage near 0.53 v at slow_cold so the pair keeps its vds
+xm11 outn firstp vdd vdd sg13_lv_pmos w=192u l=0.3u ng=16
+xm12 sinkp ibias vss vss sg13_lv_nmos w=160u l=1u ng=32 ; 400 ua
+xm13 sinkn ibias vss vss sg13_lv_nmos w=160u l=1u ng=32
+xm16 outp cbias sinkp vss sg13_lv_nmos w=80u l=0.5u ng=8 ; cascode, the sink alone would take 7 db of gain
+xm17 outn cbias sinkn vss sg13_lv_nmos w=80u l=0.5u ng=8
 
 * miller compensation
-xrzp firstn zp vss rppd w=1u l=4.8u b=0 ; 1.3 kohm, zero near the output pole with 1.5 pf
-xrzn firstp zn vss rppd w=1u l=4.8u b=0
-xccp zp outp cap_cmim w=23u l=23u ; 0.8 pf
-xccn zn outn cap_cmim w=23u l=23u
+xrzp firstn zp vss rppd w=1u l=3.6u b=0 ; 1 kohm, zero near the output pole; a longer one helps fast_hot and costs slow_cold
+xrzn firstp zn vss rppd w=1u l=3.6u b=0
+xccp zp outp cap_cmim w=28.3u l=28.3u ; 1.2 pf
+xccn zn outn cap_cmim w=28.3u l=28.3u
 
 * start-up
 xm14 firstn kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; overrides both loads when on

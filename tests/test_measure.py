@@ -79,33 +79,88 @@ def test_gain_outside_the_sweep_fails():
 
 # image rejection
 
+def iq_response(h_ii=1.0, h_qq=1.0, h_iq=0.0, h_qi=0.0):
+    return [[h_ii, h_iq], [h_qi, h_qq]]
+
+
+def swapped(response):
+    (h_ii, h_iq), (h_qi, h_qq) = response
+    return [[h_qq, h_qi], [h_iq, h_ii]]
+
+
 def test_image_rejection_of_one_percent_gain_error():
     expected = 20 * math.log10(2.01 / 0.01)
-    assert measure.image_rejection_db(1.0, 1.01) == pytest.approx(expected, abs=1e-6)
+    assert measure.image_rejection_db(iq_response(h_qq=1.01)) == pytest.approx(expected, abs=1e-6)
+    assert measure.image_rejection_db(iq_response(h_ii=1.01)) == pytest.approx(expected, abs=1e-6)
 
 
 def test_image_rejection_of_one_degree():
     phase = math.radians(1.0)
     expected = 10 * math.log10((1 + math.cos(phase)) / (1 - math.cos(phase)))
-    assert measure.image_rejection_db(1.0, complex(math.cos(phase), math.sin(phase))) == pytest.approx(expected)
     assert expected == pytest.approx(41.18, abs=0.01)
+    assert measure.image_rejection_db(iq_response(h_qq=complex(math.cos(phase), math.sin(phase)))) == pytest.approx(expected)
+    assert measure.image_rejection_db(iq_response(h_ii=complex(math.cos(phase), -math.sin(phase)))) == pytest.approx(expected)
 
 
-def test_image_rejection_is_the_same_in_both_orders():
-    h_i = 0.7 * np.exp(-1j * 0.8)
-    h_q = 0.707 * np.exp(-1j * 0.81)
-    assert measure.image_rejection_db(h_i, h_q) == pytest.approx(measure.image_rejection_db(h_q, h_i))
+def test_image_rejection_of_one_percent_crosstalk():
+    # equal channels, 1 % coupled each way: the image is 2c against a wanted 2
+    assert measure.image_rejection_db(iq_response(h_iq=0.01, h_qi=0.01)) == pytest.approx(40.0, abs=1e-6)
+    # one way only: image c against |2 + jc|
+    expected = 20 * math.log10(abs(2 + 0.01j) / 0.01)
+    assert measure.image_rejection_db(iq_response(h_qi=0.01)) == pytest.approx(expected, abs=1e-6)
+    assert measure.image_rejection_db(iq_response(h_iq=0.01)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_image_rejection_takes_the_worse_sideband_in_both_orders():
+    # gain error 0.01 and crosstalk 0.01j: images 0.01 and 0.03 on the two sidebands
+    response = iq_response(h_qq=1.01, h_iq=0.01j, h_qi=0.01j)
+    expected = 20 * math.log10(2.01 / 0.03)
+    assert measure.image_rejection_db(response) == pytest.approx(expected, abs=1e-6)
+    assert measure.image_rejection_db(swapped(response)) == pytest.approx(expected, abs=1e-6)
+    assert measure.image_rejection_db(iq_response(h_qq=1.01, h_iq=-0.01j, h_qi=-0.01j)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_image_rejection_matches_a_quadrature_tone_through_the_pair():
+    # I = cos and Q = +sin or -sin through four real filters given by their phasors,
+    # then the wanted and image bins of the complex output y_i + j y_q
+    response = np.array([[0.9 * np.exp(-0.7j), 0.02 * np.exp(0.3j)],
+                         [0.015 * np.exp(-1.1j), 0.93 * np.exp(-0.75j)]])
+    f0, points = 1.75e6, 1000
+    t = np.arange(points) / (points * f0)
+    rejections = []
+    for sign in (1, -1):
+        drive = [np.exp(2j * np.pi * f0 * t), sign * np.exp(2j * np.pi * f0 * t - 0.5j * np.pi)]
+        outputs = [sum(np.real(response[a, b] * drive[b]) for b in range(2)) for a in range(2)]
+        spectrum = np.fft.fft(outputs[0] + 1j * outputs[1]) / points
+        rejections.append(20 * math.log10(abs(spectrum[sign]) / abs(spectrum[-sign])))
+    assert rejections[0] != pytest.approx(rejections[1], abs=0.1)
+    assert measure.image_rejection_db(response) == pytest.approx(min(rejections), abs=1e-6)
+    assert measure.image_rejection_db(swapped(response)) == pytest.approx(min(rejections), abs=1e-6)
 
 
 def test_image_rejection_falls_as_mismatch_grows():
-    assert measure.image_rejection_db(1.0, 1.02) < measure.image_rejection_db(1.0, 1.01)
+    assert measure.image_rejection_db(iq_response(h_qq=1.02)) < measure.image_rejection_db(iq_response(h_qq=1.01))
+    assert measure.image_rejection_db(iq_response(h_iq=0.02, h_qi=0.02)) < measure.image_rejection_db(iq_response(h_iq=0.01, h_qi=0.01))
 
 
-def test_identical_channels_fail():
+def test_identical_uncoupled_channels_fail():
     with pytest.raises(MeasureError):
-        measure.image_rejection_db(0.5 - 0.2j, 0.5 - 0.2j)
+        measure.image_rejection_db(iq_response(h_ii=0.5 - 0.2j, h_qq=0.5 - 0.2j))
+
+
+def test_image_rejection_fails_on_garbled_input():
     with pytest.raises(MeasureError):
-        measure.image_rejection_db(0.0, 1.0)
+        measure.image_rejection_db(iq_response(h_ii=0.0))
+    with pytest.raises(MeasureError):
+        measure.image_rejection_db(iq_response(h_qq=complex(np.nan, 0)))
+    with pytest.raises(MeasureError):
+        measure.image_rejection_db([1.0, 1.01])
+    with pytest.raises(MeasureError):
+        measure.image_rejection_db([[1.0, 0.0, 0.0], [0.0, 1.01, 0.0]])
+    with pytest.raises(MeasureError):
+        measure.image_rejection_db([["a", 0.0], [0.0, 1.01]])
+    with pytest.raises(MeasureError):
+        measure.image_rejection_db(None)
 
 
 # noise
@@ -243,6 +298,53 @@ def test_done_that_only_falls_has_no_count():
         measure.calibration_cycles(t, clk, rst_n, done, strobe, 0.6)
 
 
+# bit trials of a calibration
+
+def trial_waves(swings, decisions, period=1 / 27e6, start=-0.27):
+    t = np.arange(0, (7 * len(swings) + 1) * period, period / 40)
+    ramp, az, share, strobe, cmp = (np.zeros(t.size) for _ in range(5))
+    # the end of the wait drops az once before the first trial
+    az[t < 0.5 * period] = 1.2
+    for k, (swing, decision) in enumerate(zip(swings, decisions)):
+        base = 7 * k * period
+        cycle = (t - base) / period
+        ramp = np.where((cycle >= 0) & (cycle < 3), start, ramp)
+        ramp = np.where((cycle >= 3) & (cycle < 3.9), start + swing * (cycle - 3) / 0.9, ramp)
+        ramp = np.where((cycle >= 3.9) & (cycle < 7), start + swing, ramp)
+        az[(cycle >= 2) & (cycle < 3)] = 1.2
+        share[(cycle >= 4) & (cycle < 7)] = 1.2
+        strobe[(cycle >= 5) & (cycle < 5.5)] = 1.2
+        cmp = np.where(cycle >= 5.2, 1.2 * decision, cmp)
+    return t, ramp, az, share, strobe, cmp
+
+
+def test_bit_trials_of_two_known_trials():
+    t, ramp, az, share, strobe, cmp = trial_waves([0.55, 0.50], [1, 0])
+    trials = measure.bit_trials(t, ramp, az, share, strobe, cmp, 0.6)
+    assert len(trials) == 2
+    assert trials[0][0] == pytest.approx(-0.27, abs=1e-3)
+    assert trials[0][1] == pytest.approx(0.55, abs=2e-3)
+    assert trials[1][1] == pytest.approx(0.50, abs=2e-3)
+    assert [trial[2] for trial in trials] == [1, 0]
+
+
+def test_bit_trials_in_the_other_order():
+    t, ramp, az, share, strobe, cmp = trial_waves([0.50, 0.55], [0, 1])
+    trials = measure.bit_trials(t, ramp, az, share, strobe, cmp, 0.6)
+    assert [round(trial[1], 2) for trial in trials] == [0.50, 0.55]
+    assert [trial[2] for trial in trials] == [0, 1]
+
+
+def test_bit_trials_fail_without_a_strobe_or_auto_zero():
+    t, ramp, az, share, strobe, cmp = trial_waves([0.55, 0.50], [1, 0])
+    with pytest.raises(MeasureError):
+        measure.bit_trials(t, ramp, az, share, np.zeros(t.size), cmp, 0.6)
+    with pytest.raises(MeasureError):
+        measure.bit_trials(t, ramp, np.zeros(t.size), share, strobe, cmp, 0.6)
+    with pytest.raises(MeasureError):
+        measure.bit_trials(t[:-1], ramp, az, share, strobe, cmp, 0.6)
+
+
 # tables written by ngspice
 
 def test_read_table_of_a_case_file():
@@ -258,3 +360,42 @@ def test_read_table_fails_on_a_garbled_file():
         measure.read_table(CASES / "wrdata_two_vectors.txt", ["a", "b", "c"])
     with pytest.raises(MeasureError):
         measure.read_table(CASES / "no_such_file.txt", ["a"])
+
+
+# printed figures
+
+def test_read_figures_of_a_bench_log():
+    figures = measure.read_figures(CASES / "bench_log.txt")
+    assert figures["code"] == [30.0]
+    assert figures["f3db_mhz"] == [9.9307, 10.0412]
+    assert figures["tdecide"] == [1.125371e-07]
+    assert figures["irr_db"] == [-45.0]
+    assert "xcmp.latp" not in figures
+
+
+def test_read_figures_fails_on_a_figure_without_a_number():
+    with pytest.raises(MeasureError):
+        measure.read_figures(CASES / "bench_log_garbled.txt")
+    with pytest.raises(MeasureError):
+        measure.read_figures(CASES / "no_such_log.txt")
+
+
+def test_farthest_takes_either_side_in_both_orders():
+    assert measure.farthest([9.9, 10.2, 9.7], 10.0) == pytest.approx(9.7)
+    assert measure.farthest([9.7, 10.2, 9.9], 10.0) == pytest.approx(9.7)
+    assert measure.farthest([10.35, 9.8], 10.0) == pytest.approx(10.35)
+    assert measure.farthest([9.8, 10.35], 10.0) == pytest.approx(10.35)
+
+
+def test_farthest_fails_on_no_values_or_nan():
+    with pytest.raises(MeasureError):
+        measure.farthest([], 10.0)
+    with pytest.raises(MeasureError):
+        measure.farthest([9.9, np.nan], 10.0)
+
+
+def test_share_at_least_counts_the_limit_itself():
+    assert measure.share_at_least([39.9, 40.0, 52.0, 45.0], 40) == pytest.approx(0.75)
+    assert measure.share_at_least([52.0, 45.0, 40.0, 39.9], 50) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        measure.share_at_least([], 40)
