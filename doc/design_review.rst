@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 only. Each finding below was worked through a concrete failing case, the plan was changed,
 and the change is carried by a bench, a row or a test. A second reading of the plan added
-F1 and F2. The state column is taken from the whole sign-off run, in which every row
-runs on the schematic with estimated wire loads.
+F1 and F2. The state column of that first table is taken from the first whole sign-off
+run, in which every row ran on the schematic with estimated wire loads.
 
 Findings
 --------
@@ -149,3 +149,132 @@ Findings
        the replica in hold and in reset, at codes 0 and 63.
      - stability rows at every corner
      - stability rows met in all ten cases at every corner
+
+Second round
+------------
+
+The first landing worked at every locked corner on the schematic. Its netlists, testbenches
+and sign-off run were then read against the plan, and the revised plan was read again by
+hand calculation. The cases below came out of that reading, and each is carried by the
+test or run named beside it. The state column gives what the runs named there printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - The OTA's open-loop gain was 46 to 47 dB against 60 dB (40.5 dB at the swing ends at
+       slow_cold). An input resistor sized for that loss held the passband gain, and HD3 at
+       slow_cold was -61.1 dBc, 1.1 dB from its limit before extraction.
+     - serious
+     - The second stage's sinks are cascoded, the pair is 64/1.5 um and the fixed loads 36/3 um. The lossy stage's input resistor is back to 1902 ohm (R/2.56 with the source).
+     - ota rows (own), hd3 row, gain row
+     - A0 56.0 to 60.3 dB over the corners (ota bench), under 60 dB at the swing ends and pending; hd3 -73.2 dBc at slow_cold; gain 8.02 to 8.24 dB
+
+   * - D2
+     - The differential phase margin was 62.4° at fast_hot with estimated wire loads, so
+       extraction was likely to take the 60° row.
+     - serious
+     - 65° aimed at on the schematic in every position.
+     - stability rows, core_stability row on the extracted pair
+     - 61.9 to 111.8° over the three corners (stability bench), so the 65° aim is missed at fast_hot and the 60° row is met
+
+   * - D3
+     - A drawn integrator_iq that joins each OTA output to its banks inside the cell leaves
+       no place to open the loop on the extracted core.
+     - serious
+     - integrator_iq brings the OTA outputs out on drivep/driven beside outp/outn, and
+       filter_iq and the replica join them on their instance lines.
+     - core_stability row (analog configuration)
+     - pins in place; on the extracted core the margin is 15.0 to 23.7° at tt, so core_stability is missed and pending
+
+   * - D4
+     - hd3 ran at code 32 only, while the corners calibrate to 14 and 49.
+     - minor
+     - hd3 runs at codes 0 and 63, which bracket every calibrated code.
+     - hd3 row
+     - -79.7 dBc at tt, -73.2 dBc at slow_cold, -70.2 dBc at fast_hot
+
+   * - D5
+     - The top cell included the co-simulation wrapper from the benches and a built vvp,
+       and its tuning subcircuit shared the logic module's name.
+     - minor
+     - The tuning section is the subcircuit tuning. The logic's SPICE name is illtrim_cal,
+       which a testbench takes from the co-simulation wrapper or from the gate netlist.
+     - system and trim testbenches, which include the wrapper themselves
+     - done; system and trim met at tt
+
+   * - D6
+     - The stability testbench drew its own copy of the lossy stage's network, which went
+       stale when the input resistor changed.
+     - minor
+     - The channel networks are subcircuits that filter_iq and the stability testbench
+       both instantiate.
+     - stability rows
+     - stability rows met at every corner
+
+   * - D7
+     - Figures quoted in the README and notes came from testbenches that were not committed.
+     - minor
+     - The ota, comparator and trim testbenches print A0, GBW, OTA noise, the comparator's
+       offset, the ramp's start level and swing and every bit's decision.
+     - ota, comparator and trim benches; README table from the sign-off run
+     - done for A0, GBW, OTA noise, comparator offset, ramp start and decisions
+
+   * - D8
+     - The threshold divider put the decision at 10.027 MHz, so every part landed 0.27 % to
+       1.66 % high.
+     - serious
+     - Divider of 4 + 27 + 4 quarter-length units (k = 27/35), decision at 9.945 MHz.
+     - cutoff rows at every corner
+     - codes 30, 14 and 49 at tt, slow_cold and fast_hot; cutoff 10.02, 10.05 and 10.11 MHz (trim bench)
+
+   * - D9
+     - The cutoff spread over ten samples was about three times what the random lines allow.
+       The latch lay outside the auto-zero.
+     - serious
+     - An ac-coupled second stage, auto-zeroed on its own drains, and a larger latch. A
+       comparator testbench measures the offset at the ramp with mismatch.
+     - comparator_offset_mismatch row (own), cutoff_mismatch row, mismatch record
+     - offset sigma 0.476 mV at tt over ten samples (comparator bench), 0.670 mV at fast_hot; the 30 extra trim samples on the extracted core are not run
+
+   * - D10
+     - The trim testbench drove I and Q with one in-phase signal, so coupling between the
+       channels cancelled in the image-rejection figure.
+     - serious
+     - The AC runs once with each channel driven alone, and image rejection comes from the
+       whole 2 × 2 response for a quadrature input.
+     - image_rejection rows, tests of the measurement code
+     - done; tests of the measurement code pass
+
+   * - D11
+     - The trim testbench wrote the project's netlists after the sign-off netlist, so a
+       schematic could shadow the extracted core.
+     - serious
+     - The testbench leaves out every subcircuit that the sign-off netlist defines and fails
+       when a listed cell is missing there.
+     - cutoff and image-rejection rows on the extracted core
+     - done; the bench fails on a listed cell missing from the sign-off netlist. The models configuration does not list the drawn core yet
+
+   * - D12
+     - Magic extracts one device a finger, so the extracted system testbench could pass a
+       run's 30-minute stop.
+     - serious
+     - Fewer, wider fingers where matching allows: 438 MOS devices in the extracted pair against 608 at one finger a schematic finger.
+     - CI wall time, system rows at every corner
+     - the extracted system testbench is not timed, since the models configuration still simulates the schematic
+
+   * - D13
+     - At 1.08 V with ff devices at 85 C the first stage's drains sat at 0.31 V, the loads
+       supplied only the pair's current, the outputs stayed near 1.0 V and the filter was
+       dead. At tt and 1.08 V the output common mode sat at 0.69 to 0.78 V.
+     - serious
+     - The CMFB's diodes are 12/1 um and each controlled load two of them, so the loads reach 1.4 times the pair's current and a common mode stuck high recovers through the CMFB itself. The ota bench starts a pair with its outputs stuck at vdd and at 0 V.
+     - crossed-corner record; recovery and gain at the crossings
+     - recovery 0.660 V at tt 1.08 V and 0.674 to 0.677 V at ff 1.08 V 85 C; the whole crossed-corner record is pending

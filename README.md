@@ -15,7 +15,7 @@ are rppd and capacitors cap_cmim.
                  integrator_iq    integrator_iq   integrator_iq
                       ▲ code[5:0] through sg13g2_buf_4 ────────┘
  refp/refn ──► [replica: integrator_iq, 3R, steering] ──► ramp ─┐
- refp/refn ──► [rppd divider, k = 7/9] ──────────────► thresh ─►[comparator]──► cmp
+ refp/refn ──► [rppd divider, k = 27/35] ────────────► thresh ─►[comparator]──► cmp
  clk, rst_n ──► [illtrim_cal (SystemVerilog)] ◄── cmp ; ──► phases, code_rep, code, done
  [bias: constant-gm + start-up] ──► 10 uA to every integrator half and the comparator
 ```
@@ -79,10 +79,13 @@ everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make system` | the whole circuit at the typical corner: power-up, calibration, a 10 MHz tone in both channels; prints the code, the calibration cycles, the gain at 10 MHz (`tone_db`) and the power |
 | `make check` | the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | builds the drawn core, build/layout/integrator_iq.gds, from its Magic script (`make layout-plot` redraws doc/integrator_iq_layout.png) |
+| `make crossed` | the crossed corners outside CI: startup, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md |
+| `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md |
 
-`make rtl` compiles the calibration logic for co-simulation, and both commands above run it
-first. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib) and runs
-`make check`.
+Every command first installs the Python packages that it needs (numpy, scipy, pytest,
+matplotlib) and compiles the calibration logic for co-simulation (`make rtl`). `.ci/run` runs
+`make check`. Magic, Netgen and KLayout are needed for the drawn core.
 
 ## Ports
 
@@ -121,23 +124,28 @@ code 0 until done.
 
 ## Blocks
 
-| cell | design | current at tt, 1.2 V, from an operating point of the block alone (no committed testbench prints it) |
-|---|---|---|
-| ota | two-stage Miller, NMOS input pair (48/0.5 um) on a 200 uA tail, PMOS first-stage loads of which 43% are driven by the CMFB, PMOS common-source second stage on 300 uA NMOS sinks, 0.8 pF Miller capacitors with 1.3 kohm rppd nulling resistors | 1.0 mA with its CMFB |
-| cmfb | 40 kohm rppd sense pair with bypass capacitors, NMOS differential-pair error amplifier against vcm, diode loads that mirror into the OTA's controlled loads; it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm | included above |
-| bank | 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit, off bits' free plates tied to the OTA output by a transmission gate | none |
-| integrator | ota, cmfb, two banks, a transmission-gate reset switch across each bank | |
-| replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 1 + 7 + 1 unit rppd threshold divider | two integrators |
-| comparator | resistor-loaded NMOS preamplifier auto-zeroed through its own drains, 1.02 pF ramp and threshold capacitors, StrongARM latch, SR latch behind equal inverters | 0.22 mA |
-| bias | beta multiplier with a 38/1 um rppd resistor and a start-up device, ten separate 10 uA PMOS outputs | 0.12 mA |
+| cell | design |
+|---|---|
+| ota | two-stage Miller, NMOS input pair (64/1.5 um) on a 200 uA tail, PMOS first-stage loads of which 40% are driven by the CMFB (fixed loads 36/3 um), PMOS common-source second stage on cascoded 400 uA NMOS sinks, 1.2 pF Miller capacitors with 1 kohm rppd nulling resistors |
+| cmfb | 45 kohm rppd sense pair with bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
+| bank | 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit, off bits' free plates tied to the OTA output by a transmission gate |
+| integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks and a transmission-gate reset switch across each bank, with the OTA's outputs on drivep/driven beside outp/outn |
+| filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too |
+| replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 4 + 27 + 4 quarter-unit rppd threshold divider (k = 27/35) |
+| comparator | resistor-loaded NMOS preamplifier auto-zeroed through its own drains, an ac-coupled second stage auto-zeroed the same way, 1.44 pF ramp and threshold capacitors, StrongARM latch, SR latch behind equal inverters |
+| bias | beta multiplier with a 38/1 um rppd resistor and a start-up device, ten separate 10 uA PMOS outputs |
+| illtrim | filter_iq, the tuning section (bias, replica, comparator, buffers and the place of the logic, illtrim_cal) and the kit's code buffers |
+
+The drawn core's floorplan and matching are described in doc/layout.rst.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells | one block a file: ota, cmfb, bank, integrator, integrator_iq, filter_iq, replica, comparator, bias, illtrim |
+| cells | one block a file: ota, cmfb, bank, integrator_iq, filter_iq, replica, comparator, bias, illtrim |
+| layout | the drawn core's Magic script and its GDS helpers |
 | rtl | illtrim_cal.sv, the calibration logic |
-| benches | ngspice decks and the Python measurement code; cosim holds the logic's co-simulation wrapper |
-| signoff | the sign-off configuration, its locked limits and the pending list |
+| benches | ngspice decks and the Python measurement code; cosim holds the logic's co-simulation wrapper, crossed the crossed corners |
+| signoff | the two sign-off configurations (illtrim, kind models; integrator_iq, kind analog), their locked limits and the pending list |
 | tests | pytest tests, their inputs (cases) and planted faults (faults) |
-| doc | the design review and the design notes |
+| doc | the design review, the layout description and the design notes |
