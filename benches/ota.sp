@@ -60,7 +60,7 @@ xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 
 vdd vdd 0 {vdd}
 
-* i half 0.85 / 0.45 V, q half the reverse; both at mid-swing in the second copy
+* i half at 0.85 and 0.45 v, q half the reverse, and both at mid-swing in the second copy
 xends vdd swing vdiff_i=0.4 vdiff_q=-0.4
 xmid vdd swing
 xquiet vdd quiet

@@ -22,51 +22,39 @@ are rppd and capacitors cap_cmim.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/illtrim.toml`
-(configuration of kind models), with every block simulated from its schematic with estimated
-wire loads. The bench column names the testbench that printed the figure. The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff,
-1.32 V, 85 C, bcs). The mismatch samples run at tt with fixed seeds 1 to 10. Ranges give the
-least and greatest of the values that a bench printed (both channels, every case).
+The figures below are on the schematic, without wiring estimates inside the integrators, from
+`signoff sim signoff/illtrim.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` runs of the
+committed testbenches on the present design. The corners are tt (1.2 V, 27 C), slow_cold (ss,
+1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Ranges give
+the least and greatest values that a bench printed (both channels, every case). Rows with no
+figure here (function, cal_cycles, power, cutoff_mismatch and the image-rejection rows) are
+judged by the whole sign-off run of CI and are not quoted until it has been read.
 
-| row | limit | tt | slow_cold | fast_hot | tt, 10 mismatch samples | bench | state |
-|---|---|---|---|---|---|---|---|
-| function_tt | ≥ 4 and ≤ 6 dB | 5.003 |  |  |  | system | met (schematic) |
-| function | ≥ 4 and ≤ 6 dB | 5.003 | 5.018 | 4.854 |  | system | met (schematic) |
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.05 | 10.06 | 9.978 |  | trim | met (schematic) |
-| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.819 to 10.16 | trim | met (schematic) |
-| cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met (schematic) |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 7.969 | 7.979 | 7.925 |  | trim | met (schematic) |
-| noise | ≤ 90 uVrms | 61.89 |  | 65.93 |  | trim | met (schematic) |
-| hd3 | ≤ -60 dBc | -67.35 | -61.13 | -69.08 |  | hd3 | met (schematic) |
-| image_rejection | ≥ 40 dB |  |  |  | 48.73 to 67.55 | trim | met (schematic) |
-| image_rejection_stretch | ≥ 50 dB |  |  |  | 48.73 to 67.55 | trim | stretch, missed |
-| power | ≤ 15 mW | 10.23 |  |  |  | system | met (schematic) |
-| stability_differential | ≥ 60 deg | 69.58 to 98.73 | 70.83 to 82.33 | 62.39 to 108.6 |  | stability | met (schematic) |
-| stability_common_mode | ≥ 45 deg | 67.4 to 73.2 | 69.93 to 73.68 | 62.85 to 70.39 |  | stability | met (schematic) |
-| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met (schematic) |
-| model_agreement | ≤ 2 % |  |  |  |  | model | pending |
-| logic_bench | ≤ 0 count |  |  |  |  | logic | pending |
-| logic_reset | ≤ 0 count |  |  |  |  | logic | pending |
-| logic_slack | ≥ 0 ns |  |  |  |  | flow | pending |
-| logic_routed | ≤ 0 count |  |  |  |  | flow | pending |
-| recovery | ≥ 0.6 and ≤ 0.7 V | 0.6586 to 0.6597 | 0.6591 to 0.6604 | 0.6652 to 0.6675 |  | recovery | met (schematic) |
+| row | limit | tt | slow_cold | fast_hot | bench | state |
+|---|---|---|---|---|---|---|
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.02 | 10.05 | 10.11 | trim | met (schematic) |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 8.244 | trim | met (schematic) |
+| noise | ≤ 90 uVrms | 64.68 |  | 65.74 | trim | met (schematic) |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.73 | -73.22 | -70.24 | hd3 | met (schematic) |
+| stability_differential | ≥ 60 deg | 73.8 to 111.8 | 72.6 to 111.8 | 61.9 to 108.6 | stability | met (schematic) |
+| stability_common_mode | ≥ 45 deg | 52.0 to 56.6 | 56.9 to 60.7 | 48.2 to 53.9 | stability | met (schematic) |
+| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 | startup | met (schematic) |
+| recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 | recovery | met (schematic) |
+| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.4 to 60.3 | ota | missed, pending |
+| ota_noise (own) | ≤ 12 nV/√Hz | 8.29 to 11.7 | 7.23 to 10.7 | 9.95 to 13.5 | ota | missed, pending |
+| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 | ota | met (schematic) |
+| core_stability (drawn core) | ≥ 60 deg | 15.0 to 23.7 |  |  | stability, extracted | missed, pending |
 
-The same run printed, outside any row: the calibrated code (29 at tt, 14 at slow_cold, 49 at
-fast_hot, 28 to 31 over the mismatch samples), the power at the other corners (6.20 mW at
-slow_cold, 16.8 mW at fast_hot; the limit applies at tt), the hd3 bench's output swing
-(0.793 to 0.797 Vpp) and the input pair's tail Vds (219 mV at slow_cold, 286 mV at tt, 362 mV
-at fast_hot). The recovery row is the project's own: a filter powered up with every node at
-0 V and vcm arriving 1 us after the supply. The image-rejection stretch row (50 dB) is missed by two samples, worst 48.7 dB.
-The rows marked pending are listed in `signoff/pending` with the parts not built yet: the
-drawn core, the Python model, the logic's bench and flow, three planted faults and the
-crossed-corner runs.
-
-Two block figures fall short of their budgets in the plan, though every row is met. The OTA's
-open-loop gain is 46 to 47 dB against 60 dB, and its input noise at 100 kHz is 22 nV/√Hz
-against 12 nV/√Hz. Both come from development testbenches of one integrator that are not
-committed, and no row judges them yet. The passband gain is held at 8 dB by the lossy stage's input resistor,
-which is sized for the gain that the OTAs take.
+The calibrated codes were 30 at tt, 14 at slow_cold and 49 at fast_hot, and the OTA's
+gain-bandwidth 158 to 160 MHz. The comparator testbench gives an offset at the ramp of 0.151,
+0.425 and 0.083 mV at the three corners and a sigma of 0.476 mV over seeds 1 to 10 at tt
+(0.670 mV over the same seeds at fast_hot, which no row judges). The drawn core passes DRC,
+LVS and the capacitance-only extraction (`signoff run signoff/integrator_iq.toml --only
+lock,drc,lvs,pex`), with an area of 136,380 um²; its extracted phase margin comes from
+`signoff sim signoff/integrator_iq.toml stability --corner tt`. Every figure of the models
+configuration still comes from the schematic, because the drawn core's stability row fails.
+The rows not built yet (the model, the logic's bench and flow) and every missed figure are
+listed in `signoff/pending`.
 
 ## Use
 

@@ -22,12 +22,12 @@ Output common mode on the schematic (`signoff sim signoff/illtrim.toml recovery`
 
 | corner | recovery out_cm_v (V) | ota stuck_cm_v (V) |
 |---|---|---|
-| tt | 0.631 to 0.634 | 0.649 |
-| slow_cold | 0.651 to 0.652 | 0.657 |
-| fast_hot | 0.655 to 0.656 | 0.644 |
-| tt, 1.08 V | 0.660 to 0.661 | 0.662 |
+| tt | 0.649 | 0.649 |
+| slow_cold | 0.651 | 0.657 |
+| fast_hot | 0.653 to 0.654 | 0.644 |
+| tt, 1.08 V (tt --at vdd=1.08) | 0.660 to 0.661 | 0.662 |
 | ff, 1.08 V, 85 C (fast_hot --at vdd=1.08) | 0.674 to 0.677 | 0.668 |
-| ss, 1.32 V, -20 C (slow_cold --at vdd=1.32) | 0.628 to 0.631 | |
-| ss, 1.08 V, 85 C (slow_cold --at temp=85) | | |
+| ss, 1.32 V, -20 C (slow_cold --at vdd=1.32) | 0.628 to 0.631 | 0.632 |
+| ss, 1.08 V, 85 C (slow_cold --at temp=85) | 0.667 to 0.670 | 0.669 |
 
 stuck_cm_v is the common mode of an integrator pair 3 us after its outputs were released from vdd (I half) and from 0 V (Q half). The crossings with passives opposite to the devices (ss with bcs, ff with wcs) cannot be reached with `--at`, which moves only the supply and the temperature, and were not run.

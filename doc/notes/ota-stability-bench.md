@@ -1,21 +1,27 @@
-# Stability testbench run time
+# Stability testbench
 
-## What was seen
+## Design
 
-The stability testbench holds every case as a separate copy, so one operating point and one AC sweep serve all of them. Its first version took 9.5 minutes at tt. AC itself took 35 ms. The time went into the operating point: direct Newton failed and ngspice fell back to gmin and source stepping, at about 1 ms an iteration over thousands of iterations.
+The stability testbench opens each OTA between its drive pins and its output net, which integrator_iq brings out separately, and injects there (Middlebrook). Each case is one integrator_iq. The I half takes the voltage injection and the Q half the current injection, both on the p side alone. Both halves carry the same network and load, so p minus n gives the differential loop gain and p plus n the common-mode one.
 
-## Cause and fixes
+The networks are the filter's own. filter_iq.sp holds the lossy network, the two Tow-Thomas networks and the crossed feedback as subcircuits, and filter_iq and the testbench both instantiate them. A position's load is the next network with its far end on vcm, which stands for the next virtual ground. Tow-Thomas B drives the adc_load of benches/loads.sp. The replica cases carry the steering switches' drains on the summing nodes and the comparator's 1.02 pF ramp capacitors on the outputs. vcm and the bias currents are ideal, so no case disturbs another.
 
-Three things were found.
+The testbench names only its own nets, so it runs unchanged on the extracted integrator_iq.
 
-- A vcm node shared by every copy through 50 ohm let one copy's 1 A current injection move the others. Each copy now has its own vcm source and bias current.
-- Newton needs a guess for the OTA and bank nodes. Each copy sets its outputs, summing nodes, first stage, tails, bias nodes, bank plates and bit inverters with .nodeset, and the first operating point gets 500 iterations. Guesses fixed at their tt values still failed at slow_cold, so the bias-dependent ones are linear in vdd, fitted to the three corners' operating points. Newton then converges in 9 to 14 iterations.
-- Integrators with no resistor across the bank (Tow-Thomas B, the replica in hold) had a 1 Gohm or 10 Mohm DC path only. A leakage of a few nA across it moved the operating point, and Newton did not converge at code 63. 100 kohm converges in about 25 iterations and shifts the phase margin by under 0.1 degree, because its pole sits near 0.4 MHz.
+## Convergence and run time
 
-Injecting into the p side alone and forming p minus n and p plus n gives the differential and common-mode loop gains from two copies a case instead of four. This holds because the testbench circuit is exactly symmetric.
+The first version set .nodeset values on about 40 inner nets of every case, fitted to the first OTA's operating points, and would not serve an extracted core. With the nodesets gone, Newton failed at slow_cold, gmin and source stepping failed for the ten cases together, and ngspice fell back to a transient operating point after about 7 minutes. Each case alone converged by gmin stepping. The testbench now sets rshunt = 10 Gohm and itl1 = 500, and Newton converges directly at all three corners with no stepping. The 10 Gohm shunts are 10^5 times smaller than the 100 kohm dc paths across the banks and move no margin. A run takes 23 to 30 s a corner through `signoff sim`.
 
-The stability testbench now runs in 33 to 36 s a corner through `signoff sim`.
+The input pair's tail voltage (tail_vds_mv) is no longer printed, because it is an inner net that the extracted core does not name.
 
-## Runs
+## Results
 
-The run times are those of `signoff sim` on the stability testbench at each corner.
+`signoff sim signoff/illtrim.toml stability` on the schematic, least values over the cases, codes 0 and 63:
+
+| corner | pm_diff_deg | worst case | pm_cm_deg | loop unity (diff) |
+|---|---|---|---|---|
+| tt | 77.5 | replica in reset, code 63 | 52.0 | 133 to 174 MHz |
+| slow_cold | 73.8 | replica in reset, code 63 | 56.9 | 183 to 272 MHz |
+| fast_hot | 65.9 | replica in reset, code 0 | 48.2 | 104 to 152 MHz |
+
+The margin to the 65 deg schematic budget is smallest in the replica's reset case at fast_hot. The nulling resistor sets the balance between slow_cold and fast_hot. On the sizing of attempt 3 in the note on OTA gain and noise, 1.1 kohm (l = 4.0 um) in place of 1 kohm raised fast_hot from 65.4 to 66.3 deg and dropped slow_cold from 70.9 to 62.3 deg, each case run on its own.

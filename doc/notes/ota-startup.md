@@ -19,3 +19,7 @@ Replica in reset, vdd ramped over 1 us, vcm ramped in from 2 to 3 us, all nodes 
 ## Runs
 
 The start-up figures come from development transients of a Tow-Thomas pair and of the replica integrator in reset, run in plain ngspice at each corner and not committed. The committed recovery testbench covers the filter case in the whole sign-off run.
+
+## Outputs stuck high
+
+A common mode stuck near vdd is left to the CMFB, since kick can only pull the first stage down. With the outputs high the error amplifier's sense side takes its whole tail, and the controlled loads then give 1.4 times the pair's current and pull the first stage up. At ff, 1.08 V and 85 C the first CMFB could not do this (see the note on the CMFB's range). The ota testbench now releases one integrator pair from outputs at vdd (I half) and at 0 V (Q half) and prints stuck_cm_v 3 us later. It printed 0.649 V at tt, 0.657 V at slow_cold, 0.644 V at fast_hot, 0.668 V at ff, 1.08 V and 85 C and 0.632 V at ss, 1.32 V and -20 C (`signoff sim signoff/illtrim.toml ota` at each corner, with `--at vdd=1.08` or `--at vdd=1.32` for the last two, schematic).
