@@ -22,39 +22,46 @@ are rppd and capacitors cap_cmim.
 
 ## Results
 
-The figures below are on the schematic, without wiring estimates inside the integrators, from
-`signoff sim signoff/illtrim.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` runs of the
-committed testbenches on the present design. The corners are tt (1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Ranges give
-the least and greatest values that a bench printed (both channels, every case). Rows with no
-figure here (function, cal_cycles, power, cutoff_mismatch and the image-rejection rows) are
-judged by the whole sign-off run of CI and are not quoted until it has been read.
+The figures below come from the whole sign-off run of `signoff run signoff/illtrim.toml`
+(configuration of kind models) that `.ci/run` made on a clean clone, on the schematic without
+wiring estimates inside the integrators. The corners are tt (1.2 V, 27 C), slow_cold (ss,
+1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch
+samples run at tt with seeds 1 to 10. Ranges give the least and greatest values that a bench
+printed (both channels, every case). That run ended SIGNOFF OPEN with every failed item in
+`signoff/pending`.
 
-| row | limit | tt | slow_cold | fast_hot | bench | state |
-|---|---|---|---|---|---|---|
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.02 | 10.05 | 10.11 | trim | met (schematic) |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 8.244 | trim | met (schematic) |
-| noise | ≤ 90 uVrms | 64.68 |  | 65.74 | trim | met (schematic) |
-| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.73 | -73.22 | -70.24 | hd3 | met (schematic) |
-| stability_differential | ≥ 60 deg | 73.8 to 111.8 | 72.6 to 111.8 | 61.9 to 108.6 | stability | met (schematic) |
-| stability_common_mode | ≥ 45 deg | 52.0 to 56.6 | 56.9 to 60.7 | 48.2 to 53.9 | stability | met (schematic) |
-| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 | startup | met (schematic) |
-| recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 | recovery | met (schematic) |
-| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.4 to 60.3 | ota | missed, pending |
-| ota_noise (own) | ≤ 12 nV/√Hz | 8.29 to 11.7 | 7.23 to 10.7 | 9.95 to 13.5 | ota | missed, pending |
-| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 | ota | met (schematic) |
-| core_stability (drawn core) | ≥ 60 deg | 15.0 to 23.7 |  |  | stability, extracted | missed, pending |
+| row | limit | tt | slow_cold | fast_hot | tt, 10 samples | bench | state |
+|---|---|---|---|---|---|---|---|
+| function | ≥ 4 and ≤ 6 dB | 5.022 | 5.064 | 5.128 |  | system | met (schematic) |
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.02 | 10.05 | 10.12 |  | trim | met (schematic) |
+| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.987 to 10.15 | trim | met (schematic) |
+| cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met (schematic) |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 7.985 |  | trim | met (schematic) |
+| noise | ≤ 90 uVrms | 64.68 |  | 67.33 |  | trim | met (schematic) |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.72 | -73.22 | -70.18 |  | hd3 | met (schematic) |
+| image_rejection | ≥ 40 dB |  |  |  | 46.0 to 65.7 | trim | met (schematic) |
+| image_rejection_stretch | ≥ 50 dB |  |  |  | 46.0 to 65.7 | trim | stretch, missed by 2 samples |
+| power | ≤ 15 mW | 11.32 |  |  |  | system | met (schematic) |
+| stability_differential | ≥ 60 deg | 73.8 to 111.8 | 72.6 to 111.8 | 61.9 to 108.6 |  | stability | met (schematic) |
+| stability_common_mode | ≥ 45 deg | 52.0 to 56.6 | 56.9 to 60.7 | 48.2 to 53.9 |  | stability | met (schematic) |
+| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met (schematic) |
+| recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 |  | recovery | met (schematic) |
+| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.4 to 60.3 |  | ota | missed, pending |
+| ota_noise (own) | ≤ 12 nV/√Hz | 8.29 to 11.7 | 7.23 to 10.7 | 9.95 to 13.5 |  | ota | missed, pending |
+| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 |  | ota | met (schematic) |
+| comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.151 | 0.425 | 0.083 |  | comparator | met (schematic) |
+| comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.476 | comparator | met (schematic) |
+| comparator_speed (own) | ≤ 18.5 ns | 1.60 | 1.90 | 1.57 |  | comparator | met (schematic) |
+| model_agreement, logic_bench, logic_reset, logic_slack, logic_routed |  |  |  |  |  | model, logic, flow | pending, not built |
 
-The calibrated codes were 30 at tt, 14 at slow_cold and 49 at fast_hot, and the OTA's
-gain-bandwidth 158 to 160 MHz. The comparator testbench gives an offset at the ramp of 0.151,
-0.425 and 0.083 mV at the three corners and a sigma of 0.476 mV over seeds 1 to 10 at tt
-(0.670 mV over the same seeds at fast_hot, which no row judges). The drawn core passes DRC,
-LVS and the capacitance-only extraction (`signoff run signoff/integrator_iq.toml --only
-lock,drc,lvs,pex`), with an area of 136,380 um²; its extracted phase margin comes from
-`signoff sim signoff/integrator_iq.toml stability --corner tt`. Every figure of the models
-configuration still comes from the schematic, because the drawn core's stability row fails.
-The rows not built yet (the model, the logic's bench and flow) and every missed figure are
-listed in `signoff/pending`.
+The same run printed the calibrated codes (30 at tt, 14 at slow_cold, 49 at fast_hot, 29 and
+30 over the samples) and the power at the other corners (6.35 mW at slow_cold, 19.8 mW at
+fast_hot, where the limit does not apply). The drawn core passes DRC, LVS and the
+capacitance-only extraction in `signoff run signoff/integrator_iq.toml`, with an area of
+136,380 um², but its extracted stability row (core_stability) is missed at 15.0 to 23.7 deg at
+tt in `signoff sim signoff/integrator_iq.toml stability --corner tt`, so every figure of the
+models configuration still comes from the schematic. Every missed figure and every part not
+built yet is listed in `signoff/pending`.
 
 ## Use
 
