@@ -4,7 +4,7 @@
 
 The stability testbench opens each OTA between its drive pins and its output net, which integrator_iq brings out separately, and injects there (Middlebrook). Each case is one integrator_iq. The I half takes the voltage injection and the Q half the current injection, both on the p side alone. Both halves carry the same network and load, so p minus n gives the differential loop gain and p plus n the common-mode one.
 
-The networks are the filter's own. filter_iq.sp holds the lossy network, the two Tow-Thomas networks and the crossed feedback as subcircuits, and filter_iq and the testbench both instantiate them. A position's load is the next network with its far end on vcm, which stands for the next virtual ground. Tow-Thomas B drives the adc_load of benches/loads.sp. The replica cases carry the steering switches' drains on the summing nodes and the comparator's 1.02 pF ramp capacitors on the outputs. vcm and the bias currents are ideal, so no case disturbs another.
+The networks are the filter's own. filter_iq.sp holds the lossy network, the two Tow-Thomas networks and the crossed feedback as subcircuits, and filter_iq and the testbench both instantiate them. A position's load is the next network with its far end on vcm, which stands for the next virtual ground. Tow-Thomas B drives the adc_load of benches/loads.sp. The replica cases carry the steering switches' drains on the summing nodes and the comparator's 1.44 pF ramp capacitors on the outputs. vcm and the bias currents are ideal, so no case disturbs another.
 
 The testbench names only its own nets, so it runs unchanged on the extracted integrator_iq.
 
@@ -20,8 +20,10 @@ The input pair's tail voltage (tail_vds_mv) is no longer printed, because it is 
 
 | corner | pm_diff_deg | worst case | pm_cm_deg | loop unity (diff) |
 |---|---|---|---|---|
-| tt | 77.5 | replica in reset, code 63 | 52.0 | 133 to 174 MHz |
-| slow_cold | 73.8 | replica in reset, code 63 | 56.9 | 183 to 272 MHz |
-| fast_hot | 65.9 | replica in reset, code 0 | 48.2 | 104 to 152 MHz |
+| tt | 79.8 | replica in reset, code 0 | 56.5 | 115 to 151 MHz |
+| slow_cold | 77.7 | replica in reset, code 63 | 61.1 | 161 to 263 MHz |
+| fast_hot | 68.2 | replica in reset, code 0 | 52.8 | 88 to 137 MHz |
 
-The margin to the 65 deg schematic budget is smallest in the replica's reset case at fast_hot. The nulling resistor sets the balance between slow_cold and fast_hot. On the sizing of attempt 3 in the note on OTA gain and noise, 1.1 kohm (l = 4.0 um) in place of 1 kohm raised fast_hot from 65.4 to 66.3 deg and dropped slow_cold from 70.9 to 62.3 deg, each case run on its own.
+The least common-mode margin is Tow-Thomas B's at code 0 at every corner, with the loop's unity gain near 22 MHz.
+
+The margin to the 65 deg schematic budget is smallest in the replica's reset case at fast_hot. The comparator's ramp capacitors grew from 1.02 to 1.44 pF, which took that case from 65.9 to 61.9 deg with a 1.2 pF Miller capacitor, and the capacitor is now 1.4 pF. The nulling resistor sets the balance between slow_cold and fast_hot. With 1.1 kohm (l = 4.0 um) in place of 1 kohm and the 1.2 pF capacitor, fast_hot rose from 61.9 to 63.0 deg while slow_cold fell from 72.6 to 66.4 deg, each case run on its own.
