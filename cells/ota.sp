@@ -29,8 +29,8 @@ xm17 outn cbias sinkn vss sg13_lv_nmos w=80u l=0.5u ng=8
 * miller compensation
 xrzp firstn zp vss rppd w=1u l=3.6u b=0 ; 1 kohm, zero near the output pole; a longer one helps fast_hot and costs slow_cold
 xrzn firstp zn vss rppd w=1u l=3.6u b=0
-xccp zp outp cap_cmim w=30.5u l=30.5u ; 1.4 pf
-xccn zn outn cap_cmim w=30.5u l=30.5u
+xccp zp outp cap_cmim w=28.3u l=28.3u ; 1.2 pf
+xccn zn outn cap_cmim w=28.3u l=28.3u
 
 * start-up
 xm14 firstn kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; overrides both loads when on
