@@ -58,8 +58,8 @@ The same run printed the calibrated codes (30 at tt, 14 at slow_cold, 49 at fast
 30 over the samples) and the power at the other corners (6.35 mW at slow_cold, 19.8 mW at
 fast_hot, where the limit does not apply). The drawn core passes DRC, LVS and the
 capacitance-only extraction in `signoff run signoff/integrator_iq.toml`, with an area of
-136,380 um², but its extracted stability row (core_stability) is missed at 15.0 to 23.7 deg at
-tt in `signoff sim signoff/integrator_iq.toml stability --corner tt`, so every figure of the
+136,380 um², but its extracted stability row (core_stability) is missed, 11.7 deg worst at slow_cold in
+the same CI run of that configuration, so every figure of the
 models configuration still comes from the schematic. Every missed figure and every part not
 built yet is listed in `signoff/pending`.
 

@@ -12,4 +12,6 @@ The OTA's open-loop gain is 46 to 47 dB against the 60 dB budget (see the note o
 
 1. Input resistor cut to 1844 ohm (w = 2 um, l = 14.0 um), so the passband gain is R/2.64 with the source and the loss is restored at tt. The cutoff does not move, because the input resistor sets no pole. Whole sign-off run after the change: 7.969 dB at tt, 7.979 dB at slow_cold and 7.925 dB at fast_hot, and the 10 MHz tone of the system testbench moved from 4.44 to 4.62 dB to 4.85 to 5.02 dB.
 
+2. With the reworked OTA (open-loop gain 56.0 to 60.3 dB, ota bench), the resistor went back to 1902 ohm (w = 2 um, l = 14.45 um), R/2.56 with the source. The whole sign-off run of signoff/illtrim.toml then gave 8.018 dB at tt, 8.017 dB at slow_cold and 7.985 dB at fast_hot (trim bench, schematic).
+
 The lasting fix is the OTA's open-loop gain. With 60 dB the loss falls to about 1 %, and the input resistor goes back toward R/2.51.
