@@ -80,7 +80,7 @@ xc1u1 plate1 out cap_cmim w=4.805u l=4.805u
 * bit 2
 xmi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xms2 sum b2n plate2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xms2 sum b2n plate2 vdd sg13_lv_pmos w=12u l=0.13u ng=1 ; 12 um fingers from here on, as drawn; the on-resistance is set by the total width
 xmtn2 plate2 b2n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtp2 plate2 b2 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc2u0 plate2 out cap_cmim w=4.805u l=4.805u
@@ -91,7 +91,7 @@ xc2u3 plate2 out cap_cmim w=4.805u l=4.805u
 * bit 3
 xmi3p b3n b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi3n b3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xms3 sum b3n plate3 vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xms3 sum b3n plate3 vdd sg13_lv_pmos w=24u l=0.13u ng=2
 xmtn3 plate3 b3n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtp3 plate3 b3 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc3u0 plate3 out cap_cmim w=4.805u l=4.805u
@@ -106,7 +106,7 @@ xc3u7 plate3 out cap_cmim w=4.805u l=4.805u
 * bit 4
 xmi4p b4n b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi4n b4n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xms4 sum b4n plate4 vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xms4 sum b4n plate4 vdd sg13_lv_pmos w=48u l=0.13u ng=4
 xmtn4 plate4 b4n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtp4 plate4 b4 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc4u0 plate4 out cap_cmim w=4.805u l=4.805u
@@ -129,7 +129,7 @@ xc4u15 plate4 out cap_cmim w=4.805u l=4.805u
 * bit 5
 xmi5p b5n b5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi5n b5n b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xms5 sum b5n plate5 vdd sg13_lv_pmos w=96u l=0.13u ng=16
+xms5 sum b5n plate5 vdd sg13_lv_pmos w=96u l=0.13u ng=8
 xmtn5 plate5 b5n out vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtp5 plate5 b5 out vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc5u0 plate5 out cap_cmim w=4.805u l=4.805u

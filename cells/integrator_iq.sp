@@ -13,9 +13,9 @@ xbankn sumn outp b0 b1 b2 b3 b4 b5 vdd vss bank
 xm1 rstn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm2 rstn rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm3 sump rst outn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 10 ns on 4 pf is enough, the comparator samples its own start
-xm4 sump rstn outn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm4 sump rstn outn vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xm5 sumn rst outp vss sg13_lv_nmos w=4u l=0.13u ng=1
-xm6 sumn rstn outp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm6 sumn rstn outp vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 .ends
 

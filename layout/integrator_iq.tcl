@@ -8,15 +8,20 @@ if {[catch {
 
     # ota sizes: name type w l drawn-fingers drain gate source
     # w is the total width in um, as in cells/ota.sp
+    # drawn fingers equal the schematic's ng: a mirror's fingers are as wide as its reference's,
+    # since a 10 um finger against a 4 um reference carries 28 % more current a micron
     set ota_bias {
         m0  nmos 4   1    1 ibias ibias vss
         m1  nmos 4   1    1 pbias ibias vss
         m19 nmos 1   4    1 cbias cbias vss
-        m3  nmos 80  1    8 tail  ibias vss
-        m12 nmos 160 1   16 sinkp ibias vss
-        m13 nmos 160 1   16 sinkn ibias vss
+        m3  nmos 80  1   20 tail  ibias vss
         m14 nmos 2   0.13 1 firstn kick vss
         m15 nmos 2   0.13 1 firstp kick vss
+    }
+    # one row each, so that no row is wider than the load row
+    set ota_sinks {
+        m12 nmos 160 1   32 sinkp ibias vss
+        m13 nmos 160 1   32 sinkn ibias vss
     }
     set ota_cascode {
         m16 nmos 80  0.5  8 drivep cbias sinkp
@@ -26,23 +31,25 @@ if {[catch {
     set ota_load {
         m2  pmos 6.5 3    1 pbias pbias vdd
         m18 pmos 6.5 3    1 cbias pbias vdd
-        m6  pmos 36  3    3 firstn pbias vdd
-        m7  pmos 36  3    3 firstp pbias vdd
-        m8  pmos 24  1    2 firstn cmc vdd
-        m9  pmos 24  1    2 firstp cmc vdd
+        m6  pmos 36  3    6 firstn pbias vdd
+        m7  pmos 36  3    6 firstp pbias vdd
+        m8  pmos 24  1    4 firstn cmc vdd
+        m9  pmos 24  1    4 firstp cmc vdd
+    }
+    set ota_second {
         m10 pmos 192 0.3 16 drivep firstn vdd
         m11 pmos 192 0.3 16 driven firstp vdd
     }
-    set ota_nulling {w 1 l 3.6 segments 1}
-    set ota_miller {w 28.3 l 28.3}
+    set ota_nulling {w 1 l 4.2 segments 1}
+    set ota_miller {w 34.6 l 34.6}
 
     # cmfb sizes
     set cmfb_n {
-        c1 nmos 16 1   2 ctail ibias vss
+        c1 nmos 16 1   4 ctail ibias vss
         c2 nmos 6  0.5 1 cmc sense ctail
         c3 nmos 6  0.5 1 dump vcm ctail
         c9 nmos 2  1   1 mirror mirror vss
-        c7 nmos 8  1   1 kick mirror vss
+        c7 nmos 8  1   2 kick mirror vss
     }
     set cmfb_p {
         c4 pmos 12  1 2 cmc cmc vdd
@@ -51,7 +58,7 @@ if {[catch {
         c8 pmos 6   1 1 mirror cmc vdd
     }
     set cmfb_sense {w 0.5 l 88 segments 8}
-    set cmfb_bypass {w 5.8 l 5.8}
+    set cmfb_bypass {w 8.2 l 8.2}
 
     # bank switches, per bit: series pmos width (um) and drawn fingers
     set switch_w {3 6 12 24 48 96}
@@ -511,6 +518,10 @@ if {[catch {
         foreach {name type w l nf d g s} $::ota_load { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
         lappend rows_list [list p $items]
 
+        set items {}
+        foreach {name type w l nf d g s} $::ota_second { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
+        lappend rows_list [list p $items]
+
         # input pair, split in two halves a side and laid out a b b a between dummies
         lassign [dict values $::ota_pair] w l nf dummy_w dummy_nf
         set half_w [expr {$w / 2.0}]
@@ -527,6 +538,10 @@ if {[catch {
         set items {}
         foreach {name type w l nf d g s} $::ota_bias { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
         lappend rows_list [list n $items]
+
+        foreach {name type w l nf d g s} $::ota_sinks {
+            lappend rows_list [list n [list [mos_item $name $type $w $l $nf $d $g $s]]]
+        }
 
         set items {}
         foreach {name type w l nf d g s} $::ota_cascode { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
