@@ -247,6 +247,9 @@ def phase_margin_deg(freq, loop_gain):
     db = 20 * np.log10(magnitude)
     fraction = db[i] / (db[i] - db[i + 1])
     crossing_phase = phase[i] + fraction * (phase[i + 1] - phase[i])
+    if crossing_phase > 0:
+        # the phase has risen past zero on its way down: T is no return ratio of one loop
+        raise MeasureError(f"phase_margin_deg: phase {crossing_phase:.0f} deg at the crossing, above zero")
     return 180 + crossing_phase, 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
 
 

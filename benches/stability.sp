@@ -2,14 +2,16 @@ integrator and cmfb loop stability, codes 0 and 63, each filter position with it
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/benches/loads.sp
 
-* Each case is one integrator_iq opened between its ota outputs and everything they drive. The
-* i half takes a voltage injection and the q half a current injection (middlebrook), both on the
-* p side alone; the halves and their loads are alike, so p minus n gives the differential loop
-* and p plus n the common-mode one. vcm is ideal here so that no case disturbs another.
-.subckt probe drivep driven outp outn v=0 i=0
-vpp outp drivep dc 0 ac {v}
+* Each case is one integrator_iq opened between its ota outputs and everything they drive, on the
+* p side of each half. Middlebrook's double injection: one ac run drives the voltage source of one
+* half's probe, another its current source, and every other source is off in both, so that the
+* coupling between the i and q halves of the drawn core carries no injection into the other's
+* measurement. The p and n sides are alike, so p minus n gives the differential loop and p plus n
+* the common-mode one. vcm is ideal here so that no case disturbs another.
+.subckt probe drivep driven outp outn
+vpp outp drivep dc 0 ac 0
 vpn outn driven dc 0
-ipp 0 drivep dc 0 ac {i}
+ipp 0 drivep dc 0 ac 0
 .ends
 
 .subckt halves vdd vcm rst b0 b1 b2 b3 b4 b5 sump_i sumn_i outp_i outn_i sump_q sumn_q outp_q outn_q
@@ -17,8 +19,8 @@ iref_i vdd ibias_i dc 10u
 iref_q vdd ibias_q dc 10u
 xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i drivep_i driven_i outp_i outn_i
 + sump_q sumn_q drivep_q driven_q outp_q outn_q rst b0 b1 b2 b3 b4 b5 integrator_iq
-xprobe_i drivep_i driven_i outp_i outn_i probe v=1
-xprobe_q drivep_q driven_q outp_q outn_q probe i=1
+xprobe_i drivep_i driven_i outp_i outn_i probe
+xprobe_q drivep_q driven_q outp_q outn_q probe
 .nodeset v(drivep_i)=0.65 v(driven_i)=0.65 v(drivep_q)=0.65 v(driven_q)=0.65
 .ends
 
@@ -107,26 +109,52 @@ xreset63_q vdd vcm reset63_sp_q reset63_sn_q reset63_op_q reset63_on_q replica_s
 .control
 set num_threads=1
 set cases = ( lossy0 lossy63 bqa0 bqa63 bqb0 bqb63 hold0 hold63 reset0 reset63 )
+set halves = ( i q )
 foreach c $cases
-  save v(x{$c}.drivep_i) v(x{$c}.driven_i) v({$c}_op_i) v({$c}_on_i)
-  save v.x{$c}.xprobe_q.vpp#branch v.x{$c}.xprobe_q.vpn#branch
+  foreach h $halves
+    save v(x{$c}.drivep_{$h}) v(x{$c}.driven_{$h}) v({$c}_op_{$h}) v({$c}_on_{$h})
+    save v.x{$c}.xprobe_{$h}.vpp#branch v.x{$c}.xprobe_{$h}.vpn#branch
+  end
 end
-op
-ac dec 20 1e3 1e10
 
-foreach c $cases
-  foreach mode 1 -1
-    let drive = v(x{$c}.drivep_i) - $mode*v(x{$c}.driven_i)
-    let load = v({$c}_op_i) - $mode*v({$c}_on_i)
-    let tv = -drive/load
-    let share = -(v.x{$c}.xprobe_q.vpp#branch - $mode*v.x{$c}.xprobe_q.vpn#branch)
-    let ti = (1 - share)/share
-    let t = (tv*ti - 1)/(tv + ti + 2)
-    if $mode > 0
-      wrdata stability_{$c}_diff.txt real(t) imag(t)
-    else
-      wrdata stability_{$c}_cm.txt real(t) imag(t)
+* run 1 drives the voltage source of one half's probe, run 2 its current source; the post step
+* forms the loop gain from tv and ti
+foreach hn 1 2
+  set h = $halves[$hn]
+  foreach run 1 2
+    foreach c $cases
+      foreach gn 1 2
+        set g = $halves[$gn]
+        alter @v.x{$c}.xprobe_{$g}.vpp[acmag] = 0
+        alter @i.x{$c}.xprobe_{$g}.ipp[acmag] = 0
+      end
+      if $run = 1
+        alter @v.x{$c}.xprobe_{$h}.vpp[acmag] = 1
+      else
+        alter @i.x{$c}.xprobe_{$h}.ipp[acmag] = 1
+      end
     end
+    ac dec 20 1e3 1e10
+    foreach c $cases
+      foreach mode 1 -1
+        if $mode > 0
+          set loop = diff
+        else
+          set loop = cm
+        end
+        if $run = 1
+          let drive = v(x{$c}.drivep_{$h}) - $mode*v(x{$c}.driven_{$h})
+          let load = v({$c}_op_{$h}) - $mode*v({$c}_on_{$h})
+          let tv = -drive/load
+          wrdata stability_{$c}_{$h}_{$loop}_v.txt real(tv) imag(tv)
+        else
+          let share = -(v.x{$c}.xprobe_{$h}.vpp#branch - $mode*v.x{$c}.xprobe_{$h}.vpn#branch)
+          let ti = (1 - share)/share
+          wrdata stability_{$c}_{$h}_{$loop}_i.txt real(ti) imag(ti)
+        end
+      end
+    end
+    destroy
   end
 end
 .endc

@@ -3,8 +3,8 @@
 * output sense
 xr1 outp sense vss rppd w=0.5u l=88u b=0 ; 45 kohm, 40 kohm or more at every corner
 xr2 outn sense vss rppd w=0.5u l=88u b=0
-xc1 outp sense cap_cmim w=5.8u l=5.8u ; bypass, keeps the sense pole out of the loop
-xc2 outn sense cap_cmim w=5.8u l=5.8u
+xc1 outp sense cap_cmim w=8.2u l=8.2u ; 100 ff bypass, keeps the sense pole out of the loop against the sense node's 50 ff of wiring
+xc2 outn sense cap_cmim w=8.2u l=8.2u
 
 * error amplifier
 xm1 tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 40 ua from the ota's reference

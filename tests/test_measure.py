@@ -251,6 +251,16 @@ def test_phase_margin_rejects_the_wrong_sign():
         measure.phase_margin_deg(freq, -two_pole_loop(freq))
 
 
+def test_phase_margin_rejects_a_phase_above_zero_at_the_crossing():
+    # a phase that rises smoothly from -10 to +200 degrees before the gain falls through one
+    # would give a margin near 380 degrees if taken as it stands
+    freq = log_grid(1.0, 1e10, 4000)
+    phase = np.radians(-10 + 210 / (1 + np.exp(-(np.log10(freq) - 5) * 4)))
+    loop = 100 / (1 + freq / 1e5) * np.exp(1j * phase)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(freq, loop)
+
+
 def test_phase_margin_needs_a_crossing():
     freq = log_grid(1.0, 1e6)
     with pytest.raises(MeasureError):
