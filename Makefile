@@ -1,18 +1,19 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/illtrim_cal_cosim.vvp
 LAYOUT := build/layout/integrator_iq.gds
+EXTRACTED := build/extracted/integrator_iq.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
 
 # records outside CI
 JOBS ?= 2
 CROSSINGS ?= tt_1v08,ff_1v08_hot,ss_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs,ss_1v08_hot
-CROSSED_BENCHES ?= startup stability comparator recovery trim
+CROSSED_BENCHES ?= startup ota stability comparator recovery trim
 MISMATCH_SAMPLES ?= 40
 
-.PHONY: all rtl layout layout-plot python system test check crossed mismatch clean
+.PHONY: all rtl layout extracted layout-plot python system test check crossed mismatch clean
 
-all: rtl layout
+all: rtl extracted
 
 rtl: $(COSIM)
 
@@ -25,23 +26,30 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/integrator_iq.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_iq.tcl
 
+# Magic's netlist of the drawn core, with its parallel fingers merged for the filter's testbenches
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) cells/integrator_iq.sp cells/ota.sp cells/cmfb.sp cells/bank.sp layout/merge_fingers.py
+	signoff extract signoff/integrator_iq.toml integrator_iq
+	python3 layout/merge_fingers.py build/extracted/integrator_iq.spice $@
+
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/integrator_iq_layout.png
 
 python:
 	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
-system: rtl layout python
+system: rtl extracted python
 	signoff sim signoff/illtrim.toml system --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-check: rtl layout python test
+check: rtl extracted python test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The summary is written even when a run fails, and the target then fails.
-crossed: rtl python
+crossed: rtl extracted python
 	python3 benches/records.py crossed-config build/crossed/crossed.toml
 	signoff sim build/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossed/run > build/crossed/sim.log 2>&1; status=$$?; cat build/crossed/sim.log; \
@@ -49,7 +57,7 @@ crossed: rtl python
 		"$(CROSSED_BENCHES)" build/crossed/summary.md && exit $$status
 
 # seeds 1 to 10 are those of sign-off
-mismatch: rtl python
+mismatch: rtl extracted python
 	mkdir -p build/mismatch
 	signoff sim signoff/illtrim.toml trim --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
 		--out build/mismatch/run > build/mismatch/sim.log 2>&1; status=$$?; cat build/mismatch/sim.log; \

@@ -82,6 +82,8 @@ let high = (v(xends.outp_i) - v(xends.outn_i)) / (v(xends.sump_i) - v(xends.sumn
 let low = (v(xends.outp_q) - v(xends.outn_q)) / (v(xends.sump_q) - v(xends.sumn_q))
 wrdata ota_gain.txt real(mid) imag(mid) real(high) imag(high) real(low) imag(low)
 
+* ngspice runs a noise analysis only with its sparse solver, not with klu
+option sparse
 noise v(xquiet.outp_i, xquiet.outn_i) v.xquiet.vcmsrc dec 10 1e4 1e8
 setplot noise1
 wrdata ota_noise.txt onoise_spectrum

@@ -187,7 +187,9 @@ wrdata response_{drive}.txt real(h_i) imag(h_i) real(h_q) imag(h_q)"""
 
 
 def noise(decks, work, code, vdd, channel):
-    control = f"""noise v(outp_{channel}, outn_{channel}) vip_{channel} dec 50 10k 100meg
+    # ngspice runs a noise analysis only with its sparse solver, not with klu
+    control = f"""option sparse
+noise v(outp_{channel}, outn_{channel}) vip_{channel} dec 50 10k 100meg
 setplot noise1
 wrdata noise_{channel}.txt onoise_spectrum"""
     run(work, f"noise_{channel}", filter_deck(decks, f"trim noise of channel {channel}", code, vdd, control, channel))

@@ -18,9 +18,10 @@ From the array outwards, each half contains:
 * the spine, a column of Metal4 trunks that carries the half's 16 array nets (sump, sumn,
   outp, outn and the six switched plates of each bank) and one vss trunk;
 * the circuit block, rows of devices stacked from the top of the array downwards: the CMFB
-  bypass capacitors and sense resistors, the CMFB transistors, the OTA's loads, input pair
-  and current sinks, its nulling resistors and Miller capacitors, the reset switch, then the
-  switches of bank p and bank n;
+  bypass capacitors and sense resistors, the CMFB transistors, the OTA's first-stage loads,
+  its second stage, input pair, bias and tail, the two output sinks in a row each, the
+  cascodes, its nulling resistors and Miller capacitors, the reset switch, then the switches
+  of bank p and bank n;
 * the lane, a column of Metal4 trunks for every net that joins two rows or leaves the half.
 
 Below everything a channel of Metal3 tracks joins the two halves' shared nets (vss, vdd,
@@ -52,21 +53,22 @@ dealt to the banks and bits in proportion to their size, so every bit and the fi
 spread from the centre to the edge. Q rows repeat the pattern of their neighbouring I rows,
 so each I unit has its Q counterpart one row away.
 
-A grounded Metal5 grid runs between all bottom plates, so every unit sees the same
-surroundings and the plates of the I and Q rows are separated by grounded metal where the
-rows meet. Dummies have both plates on this grid. Each row's tracks are ordered as on the
+A grounded Metal5 line runs between every two rows of bottom plates, so the plates of the I
+and Q rows are separated by grounded metal where the rows meet, and a column at each outer
+edge of the array joins the lines. Dummies have both plates on this grid. Each row's tracks are ordered as on the
 spine: sump, bank p's plates and outn, a grounded track, then outp, bank n's plates and
 sumn. The inputs of a half and its outputs therefore never run side by side.
 
 Devices
 -------
 
-Magic extracts one device a gate finger, so fingers are drawn wider than in the schematic
-where matching allows. Every size and drawn finger count is a parameter at the top of the
-script. The OTA's input pair is split into two halves a side and placed A B B A between two
-dummies. The bank switches are scaled with their bit. LVS compares total width after
-parallel devices are merged, so the drawn finger count need not equal the schematic's
-``ng``.
+Every drawn finger count equals the schematic's ``ng``, and every size and finger count is a
+parameter at the top of the script. A current mirror's fingers are as wide as its reference's:
+on this kit a 10 um finger carries about 28 % more current a micron than a 4 um one, and the
+first drawing, with fewer and wider fingers, ran the OTA's tail and sinks 30 % high (design
+notes). The OTA's input pair is split into two halves a side and placed A B B A between two
+dummies. The bank switches are scaled with their bit, in 12 um fingers from bit 2 upwards,
+which the schematic takes as drawn.
 
 .. list-table:: Device counts
    :header-rows: 1
@@ -75,8 +77,8 @@ parallel devices are merged, so the drawn finger count need not equal the schema
      - schematic (both halves)
      - extracted netlist
    * - MOS
-     - 190 (608 gate fingers)
-     - 438
+     - 190 (556 gate fingers)
+     - 560 (4 of them the pair's dummies, every terminal on vss)
    * - cap_cmim
      - 492
      - 606 (114 dummy units with both plates on vss)
@@ -85,11 +87,19 @@ parallel devices are merged, so the drawn finger count need not equal the schema
      - 36 (each sense resistor drawn as 8 segments in series)
 
 The extracted counts are from the netlist written by ``signoff run signoff/integrator_iq.toml
---only drc,lvs,pex`` (configuration integrator_iq, kind analog, capacitance-only
-extraction), with the OTA and CMFB sizes that cells/ota.sp and cells/cmfb.sp held at the
-time. In the same run LVS matched 690 devices and 24 ports, the cell measured
-359.1 x 379.8 um (integrator_iq.area_um2 = 136,380) and the extracted wiring held 14.47 pF
+--only lvs,pex`` (configuration integrator_iq, kind analog, capacitance-only extraction). In
+the same run LVS matched 690 devices and 24 ports, the cell measured
+integrator_iq.area_um2 = 127,111 and the extracted wiring held 14.51 pF
 (integrator_iq.wiring_fF).
+
+Magic writes one device a gate finger. For the filter's testbenches, ``make extracted`` runs
+``signoff extract`` and ``layout/merge_fingers.py``, which joins the fingers that stand in
+parallel into one instance of one finger with ``m`` the count and the fingers' mean junction
+areas and perimeters, and keeps every wiring capacitor. The 560 fingers become 191 instances.
+``m`` keeps the fingers' junction perimeter where ``ng`` would not: one 16-finger second-stage
+device written with ``ng`` showed 85 fF on its drain against 103 fF for the 16 fingers, and
+with ``m`` 103 fF (ngspice, tt, ac at 100 MHz). signoff/illtrim.toml names this netlist as the
+core's ``extracted``; signoff/integrator_iq.toml simulates Magic's own.
 
 Ports
 -----
@@ -132,9 +142,11 @@ PCell draws it. The picture above is made by::
 Limitations
 -----------
 
-The extracted core misses the core_stability row. The wiring capacitance raises the
-differential loop gain above 30 MHz and the phase margin at tt falls to 15 to 24 degrees,
-against 78 to 112 degrees for the schematic. The design notes record the runs and attempts.
+Each output carries about 0.65 pF of wiring to vss, and the CMFB's sense node about 44 fF.
+The grid's columns stand only at the array's two outer edges: with a column beside every
+unit, 0.2 um from the bottom plates, each output carried 0.96 pF. The OTA's 1.8 pF Miller capacitors,
+1.2 kohm nulling resistors and 100 fF CMFB bypass capacitors are sized for that load; the
+design notes record the runs.
 
 The top plates of vertically adjacent I and Q rows face each other on TopMetal1, where the
 1.64 um width and spacing rules leave no room for a grounded line between them. Their

@@ -263,7 +263,10 @@ if {[catch {
         set y [unit_y $r]
         rect m5 $array_left [expr {$y + 4.22}] $array_right [expr {$y + 4.86}]
     }
-    for {set c -2} {$c <= $columns} {incr c} {
+    # columns of the grid at the array's two outer edges only: a column beside every unit sat
+    # 0.2 um from the bottom plates and put most of a pf on each output. The rows of the grid,
+    # which part the i and q rows, stay.
+    foreach c [list -2 $columns] {
         set x [unit_x $c]
         rect m5 [expr {$x + 3.245}] $array_bottom [expr {$x + 3.565}] $array_top
     }

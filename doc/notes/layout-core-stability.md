@@ -18,11 +18,12 @@ The rest was the mirrors' finger widths (layout-mirror-fingers note in this fold
 | lane and track order keeping each first-stage node away from the other side's output, current OTA and CMFB sizes | 15.0 to 23.7 degrees | 41.5 to 58.2 degrees |
 | separate voltage and current injections for each half; drawn fingers equal to the schematic's | 61.2 to 94.6 degrees | 41.5 to 45.8 degrees |
 | 1.8 pF Miller capacitors, 1.2 kohm nulling, 100 fF CMFB bypass | 77.3 to 112.8 degrees | 58.5 to 63.0 degrees |
+| the Metal5 grid's columns only at the array's two outer edges (each output 0.65 pF to vss instead of 0.96 pF) | 78.8 to 114.4 degrees | 58.9 to 63.4 degrees |
 
-With the last change the extracted core gives 74.1 to 99.7 degrees differential and 63.6 to 67.4 common mode at slow_cold, and 66.5 to 111.0 and 54.2 to 59.5 at fast_hot.
+With the last change the extracted core gives 73.7 to 98.7 degrees differential and 64.0 to 67.9 common mode at slow_cold, and 68.0 to 112.3 and 54.7 to 59.9 at fast_hot. A 1.5 pF Miller capacitor on the same drawing gave 60.6 degrees at fast_hot, too little to leave room for mismatch, and moved the calibrated cutoff up (note on the calibrated cutoff of the extracted core).
 
 The sizes were chosen from a grid of plain ngspice runs of the lossy0, hold0 and reset0 cases, cut from the deck that signoff wrote, with the Miller capacitor at 28.3, 31.6, 33 and 34.6 um, the nulling resistor at 3.6, 4.2, 4.5 and 4.8 um and the bypass at 5.8, 8.2 and 11.6 um, at tt, fast_hot and slow_cold. reset0 at fast_hot was the worst case throughout. The margins in that grid were read at the first frequency point under unity gain, so they run about 2 degrees under the post step's.
 
 ## Runs
 
-The margins of the last two rows come from `signoff sim signoff/integrator_iq.toml stability --corner CORNER --samples 0` for tt, slow_cold and fast_hot (configuration integrator_iq, kind analog, the committed stability testbench), on the extracted core. The margins of the first two rows come from `signoff sim signoff/integrator_iq.toml stability --corner tt --samples 0` (configuration integrator_iq, kind analog, the stability testbench as it stood in the working tree), on the extracted core and with `--schematic`. The runs with capacitors removed are plain ngspice runs of the deck that signoff wrote for the second of those, with the named Cw lines taken out of its cells.spice, measured by benches/stability_post.py. The coupling totals are sums of the Cw lines of that cells.spice for the I half.
+The margins of the last three rows come from `signoff sim signoff/integrator_iq.toml stability --corner CORNER --samples 0` for tt, slow_cold and fast_hot (configuration integrator_iq, kind analog, the committed stability testbench), on the extracted core. The margins of the first two rows come from `signoff sim signoff/integrator_iq.toml stability --corner tt --samples 0` (configuration integrator_iq, kind analog, the stability testbench as it stood in the working tree), on the extracted core and with `--schematic`. The runs with capacitors removed are plain ngspice runs of the deck that signoff wrote for the second of those, with the named Cw lines taken out of its cells.spice, measured by benches/stability_post.py. The coupling totals are sums of the Cw lines of that cells.spice for the I half.

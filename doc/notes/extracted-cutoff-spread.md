@@ -1,0 +1,21 @@
+# Calibrated cutoff on the extracted core
+
+On the schematic with 1.2 pF Miller capacitors the calibrated cutoff was 10.02, 10.05 and 10.12 MHz at tt, slow_cold and fast_hot. The extracted core needs larger Miller capacitors for its phase margin (note on the phase margin of the extracted core), and with them the calibrated cutoff moves and spreads over the corners:
+
+| core | Miller capacitor | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| schematic | 1.2 pF | 10.02 | 10.05 | 10.12 |
+| schematic | 1.8 pF | not run | 9.53 | 9.97 |
+| extracted | 1.5 pF | 10.22 to 10.24 | 9.95 to 9.98 | 10.40 to 10.43 |
+| extracted | 1.8 pF | 10.05 to 10.07 | 9.70 to 9.73 | 10.29 to 10.32 |
+| extracted, grid columns at the array's edges only | 1.8 pF | not run | 9.69 to 9.71 | 10.28 to 10.31 |
+
+(MHz, both channels where two figures are given.) The replica measures 3R·C with a ramp that lasts microseconds, while the filter sets its cutoff at 10 MHz, where the OTA's finite bandwidth and the wiring on the summing nodes and outputs act. A larger Miller capacitor lowers the filter's cutoff against the replica's measure, and more at slow_cold than at fast_hot. The extraction raises it by 2 to 3 %.
+
+The spread is not yet understood well enough to be designed out, and one attempt at a smaller Miller capacitor (1.5 pF) moved every corner up by about 1.5 % and put fast_hot over 10.4 MHz, while its extracted phase margin at fast_hot fell to 60.6 degrees. The core keeps 1.8 pF, which leaves about 0.9 % between the corners' cutoff and the row's 9.6 and 10.4 MHz.
+
+The code also moved: 15 at tt and 3 at slow_cold on the extracted core, against 30 and 14 on the schematic, because the wiring between the summing nodes, the plates and the outputs (about 0.3 to 0.4 pF a bank) adds to every code's capacitance. The bank's range still holds every corner, with little room at the low end.
+
+## Runs
+
+Every figure is f3db_mhz of `signoff sim signoff/illtrim.toml trim --corner CORNER --samples 0` (configuration illtrim, kind models; the extracted rows on the merged netlist of the drawn core, the schematic rows with `--schematic`), with the cells as described in each row.
