@@ -181,9 +181,10 @@ test or run named beside it. The state column gives what the runs named there pr
      - The differential phase margin was 62.4° at fast_hot with estimated wire loads, so
        extraction was likely to take the 60° row.
      - serious
-     - 65° aimed at on the schematic in every position.
+     - 65° aimed at on the schematic in every position; on the extracted core, 1.8 pF Miller
+       capacitors with 1.2 kohm nulling and 100 fF CMFB bypass capacitors, sized for the wiring.
      - stability rows, core_stability row on the extracted pair
-     - 61.9 to 111.8° over the three corners (stability bench), so the 65° aim is missed at fast_hot and the 60° row is met
+     - on the extracted core 68.0° worst differential (fast_hot) and 54.7° worst common mode (fast_hot), stability bench of the integrator_iq configuration; the schematic of the same cells was not rerun against the 65° aim
 
    * - D3
      - A drawn integrator_iq that joins each OTA output to its banks inside the cell leaves
@@ -192,7 +193,7 @@ test or run named beside it. The state column gives what the runs named there pr
      - integrator_iq brings the OTA outputs out on drivep/driven beside outp/outn, and
        filter_iq and the replica join them on their instance lines.
      - core_stability row (analog configuration)
-     - pins in place; on the extracted core the margin is 15.0 to 23.7° at tt, so core_stability is missed and pending
+     - pins in place; the stability bench drives each half's voltage and current injections in separate ac runs, since one half's injection reached the other's measurement through the drawn coupling; core_stability 68.0 to 114.4° over the corners
 
    * - D4
      - hd3 ran at code 32 only, while the corners calibrate to 14 and 49.
@@ -260,15 +261,15 @@ test or run named beside it. The state column gives what the runs named there pr
      - The testbench leaves out every subcircuit that the sign-off netlist defines and fails
        when a listed cell is missing there.
      - cutoff and image-rejection rows on the extracted core
-     - done; the bench fails on a listed cell missing from the sign-off netlist. The models configuration does not list the drawn core yet
+     - done; the bench fails on a listed cell missing from the sign-off netlist, and the models configuration lists the drawn core
 
    * - D12
      - Magic extracts one device a finger, so the extracted system testbench could pass a
        run's 30-minute stop.
      - serious
-     - Fewer, wider fingers where matching allows: 438 MOS devices in the extracted pair against 608 at one finger a schematic finger.
+     - Drawn fingers equal the schematic's, since wider mirror fingers ran the OTA's currents 30 % high; the models configuration simulates Magic's netlist with parallel fingers merged (m) and ngspice's klu solver.
      - CI wall time, system rows at every corner
-     - the extracted system testbench is not timed, since the models configuration still simulates the schematic
+     - the extracted system testbench took 1,034 s at tt and 1,066 s at slow_cold, with four other simulations on the machine; without klu it ran past 25 minutes and was stopped
 
    * - D13
      - At 1.08 V with ff devices at 85 C the first stage's drains sat at 0.31 V, the loads

@@ -75,7 +75,8 @@ everything that failed is listed in `signoff/pending`.
 | `make system` | the whole circuit at the typical corner: power-up, calibration, a 10 MHz tone in both channels; prints the code, the calibration cycles, the gain at 10 MHz (`tone_db`) and the power |
 | `make check` | the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | builds the drawn core, build/layout/integrator_iq.gds, from its Magic script (`make layout-plot` redraws doc/integrator_iq_layout.png) |
-| `make crossed` | the crossed corners outside CI: startup, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers (layout/merge_fingers.py) into build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
+| `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md |
 | `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md |
 
 Every command first installs the Python packages that it needs (numpy, scipy, pytest,
@@ -121,9 +122,9 @@ code 0 until done.
 
 | cell | design |
 |---|---|
-| ota | two-stage Miller, NMOS input pair (64/1.5 um) on a 200 uA tail, PMOS first-stage loads of which 40% are driven by the CMFB (fixed loads 36/3 um), PMOS common-source second stage on cascoded 400 uA NMOS sinks, 1.2 pF Miller capacitors with 1 kohm rppd nulling resistors |
-| cmfb | 45 kohm rppd sense pair with bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
-| bank | 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit, off bits' free plates tied to the OTA output by a transmission gate |
+| ota | two-stage Miller, NMOS input pair (64/1.5 um) on a 200 uA tail, PMOS first-stage loads of which 40% are driven by the CMFB (fixed loads 36/3 um), PMOS common-source second stage on cascoded 400 uA NMOS sinks, 1.8 pF Miller capacitors with 1.2 kohm rppd nulling resistors, sized for the drawn core's wiring |
+| cmfb | 45 kohm rppd sense pair with 100 fF bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
+| bank | 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit (12 um fingers from bit 2, as drawn), off bits' free plates tied to the OTA output by a transmission gate |
 | integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks and a transmission-gate reset switch across each bank, with the OTA's outputs on drivep/driven beside outp/outn |
 | filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too |
 | replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 4 + 27 + 4 quarter-unit rppd threshold divider (k = 27/35) |
@@ -138,7 +139,7 @@ The drawn core's floorplan and matching are described in doc/layout.rst.
 | folder | contents |
 |---|---|
 | cells | one block a file: ota, cmfb, bank, integrator_iq, filter_iq, replica, comparator, bias, illtrim |
-| layout | the drawn core's Magic script and its GDS helpers |
+| layout | the drawn core's Magic script, its GDS helpers and the finger-merging step for its extracted netlist |
 | rtl | illtrim_cal.sv, the calibration logic |
 | benches | ngspice decks and the Python measurement code; cosim holds the logic's co-simulation wrapper, crossed the crossed corners |
 | signoff | the two sign-off configurations (illtrim, kind models; integrator_iq, kind analog), their locked limits and the pending list |
