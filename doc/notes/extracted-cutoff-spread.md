@@ -12,10 +12,12 @@ On the schematic with 1.2 pF Miller capacitors the calibrated cutoff was 10.02, 
 
 (MHz, both channels where two figures are given.) The replica measures 3R·C with a ramp that lasts microseconds, while the filter sets its cutoff at 10 MHz, where the OTA's finite bandwidth and the wiring on the summing nodes and outputs act. A larger Miller capacitor lowers the filter's cutoff against the replica's measure, and more at slow_cold than at fast_hot. The extraction raises it by 2 to 3 %.
 
+The crossed corners show that the error follows the code rather than the devices. On the extracted core with 1.8 pF the calibrated cutoff was 9.69 to 9.75 MHz at codes 1 to 3 (slow_cold, ss 1.08 V 85 C wcs, ss 1.32 V -20 C wcs, ff 1.32 V 85 C wcs), 10.01 to 10.07 MHz at code 15 (tt, tt 1.08 V) and 10.25 to 10.31 MHz at code 31 (fast_hot, ff 1.08 V 85 C), but 10.53 to 10.56 MHz at code 31 with ss devices at 1.08 V and -20 C (bcs), which misses the 10.4 MHz limit. The schematic with 1.8 pF has the same slope (9.53 MHz at code 14, 9.97 MHz at code 48), and with 1.2 pF it had none (10.05 MHz at code 14, 10.12 MHz at code 49). A larger Miller capacitor lowers the OTA's unity gain, and the feedback factor of each integrator at high frequency grows with the code, so the filter's excess phase, which the replica's slow ramp does not see, changes with the code; the slowest devices add most to it.
+
 The spread is not yet understood well enough to be designed out, and one attempt at a smaller Miller capacitor (1.5 pF) moved every corner up by about 1.5 % and put fast_hot over 10.4 MHz, while its extracted phase margin at fast_hot fell to 60.6 degrees. The core keeps 1.8 pF, which leaves about 0.9 % between the corners' cutoff and the row's 9.6 and 10.4 MHz.
 
 The code also moved: 15 at tt and 3 at slow_cold on the extracted core, against 30 and 14 on the schematic, because the wiring between the summing nodes, the plates and the outputs (about 0.3 to 0.4 pF a bank) adds to every code's capacitance. The bank's range still holds every corner, with little room at the low end.
 
 ## Runs
 
-Every figure is f3db_mhz of `signoff sim signoff/illtrim.toml trim --corner CORNER --samples 0` (configuration illtrim, kind models; the extracted rows on the merged netlist of the drawn core, the schematic rows with `--schematic`), with the cells as described in each row.
+The crossed-corner figures are f3db_mhz of the trim testbench in `make crossed` (benches/crossed/corners.toml, the library and benches of signoff/illtrim.toml, the merged netlist of the drawn core). Every other figure is f3db_mhz of `signoff sim signoff/illtrim.toml trim --corner CORNER --samples 0` (configuration illtrim, kind models; the extracted rows on the merged netlist of the drawn core, the schematic rows with `--schematic`), with the cells as described in each row.
