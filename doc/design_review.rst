@@ -105,7 +105,7 @@ Findings
      - The replica's steering switches have their n-wells on vcm. The bank switches are
        sized at slow_cold.
      - crossed-corner runs outside CI
-     - replica switch wells on vcm; crossed corners not run yet (pending)
+     - replica switch wells on vcm; at ss 1.32 V -20 C wcs the calibrated cutoff is 9.72 to 9.75 MHz and the loops keep 69.8° (crossed-corner record in doc/records.rst)
 
    * - R11
      - With A0 of 55 dB and 400 MHz GBW the lossy stage has 39 dB of loop gain at 1 MHz,
@@ -278,4 +278,4 @@ test or run named beside it. The state column gives what the runs named there pr
      - serious
      - The CMFB's diodes are 12/1 um and each controlled load two of them, so the loads reach 1.4 times the pair's current and a common mode stuck high recovers through the CMFB itself. The ota bench starts a pair with its outputs stuck at vdd and at 0 V.
      - crossed-corner record; recovery and gain at the crossings
-     - recovery 0.660 V at tt 1.08 V and 0.674 to 0.677 V at ff 1.08 V 85 C; the whole crossed-corner record is pending
+     - at the six crossings (doc/records.rst) the output common mode stays within 0.628 to 0.677 V, the gain within 7.93 to 8.07 dB and every loop keeps 69.8° differential; the calibrated cutoff misses 10.4 MHz at ss 1.08 V -20 C bcs (10.53 to 10.56 MHz, pending as crossed_cutoff)

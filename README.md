@@ -76,8 +76,8 @@ everything that failed is listed in `signoff/pending`.
 | `make check` | the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | builds the drawn core, build/layout/integrator_iq.gds, from its Magic script (`make layout-plot` redraws doc/integrator_iq_layout.png) |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers (layout/merge_fingers.py) into build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
-| `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md |
-| `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md |
+| `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md and recorded in doc/records.rst |
+| `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md and recorded in doc/records.rst |
 
 Every command first installs the Python packages that it needs (numpy, scipy, pytest,
 matplotlib) and compiles the calibration logic for co-simulation (`make rtl`). `.ci/run` runs
@@ -144,4 +144,4 @@ The drawn core's floorplan and matching are described in doc/layout.rst.
 | benches | ngspice decks and the Python measurement code; cosim holds the logic's co-simulation wrapper, crossed the crossed corners |
 | signoff | the two sign-off configurations (illtrim, kind models; integrator_iq, kind analog), their locked limits and the pending list |
 | tests | pytest tests, their inputs (cases) and planted faults (faults) |
-| doc | the design review, the layout description and the design notes |
+| doc | the design review, the layout description, the records of the crossed corners and the long mismatch run (records.rst) and the design notes |

@@ -16,7 +16,7 @@ The crossed corners show that the error follows the code rather than the devices
 
 The spread is not yet understood well enough to be designed out, and one attempt at a smaller Miller capacitor (1.5 pF) moved every corner up by about 1.5 % and put fast_hot over 10.4 MHz, while its extracted phase margin at fast_hot fell to 60.6 degrees. The core keeps 1.8 pF, which leaves about 0.9 % between the corners' cutoff and the row's 9.6 and 10.4 MHz.
 
-The code also moved: 15 at tt and 3 at slow_cold on the extracted core, against 30 and 14 on the schematic, because the wiring between the summing nodes, the plates and the outputs (about 0.3 to 0.4 pF a bank) adds to every code's capacitance. The bank's range still holds every corner, with little room at the low end.
+The code also moved: 15 at tt and 3 at slow_cold on the extracted core, against 30 and 14 on the schematic, because the wiring between the summing nodes, the plates and the outputs (about 0.3 to 0.4 pF a bank) adds to every code's capacitance. The bank's range still holds every corner and crossing, with little room at the low end: the wcs crossings calibrate to codes 1 to 3.
 
 ## Runs
 
