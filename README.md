@@ -23,45 +23,50 @@ are rppd and capacitors cap_cmim.
 ## Results
 
 The figures below come from the whole sign-off run of `signoff run signoff/illtrim.toml`
-(configuration of kind models) that `.ci/run` made on a clean clone, on the schematic without
-wiring estimates inside the integrators. The corners are tt (1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch
-samples run at tt with seeds 1 to 10. Ranges give the least and greatest values that a bench
-printed (both channels, every case). That run ended SIGNOFF OPEN with every failed item in
-`signoff/pending`.
+(configuration of kind models) that `.ci/run` made on a clean clone. Every integrator pair is
+the drawn core, integrator_iq, as Magic extracts it with its wiring capacitance (fingers
+merged by `make extracted`); the bias, the comparator and the kit's logic cells are simulated
+from their schematics, so signoff calls a row "met on the schematic" wherever a testbench
+holds one of them. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors
+and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch samples run at tt with
+seeds 1 to 10. Ranges give the least and greatest values that a bench printed (both
+channels, every case). That run ended SIGNOFF OPEN with every failed item in
+`signoff/pending`. The same CI run gave SIGNOFF PASS for the drawn core's own configuration,
+`signoff/integrator_iq.toml` (DRC, LVS, extraction, core_stability and the planted layout
+fault).
 
 | row | limit | tt | slow_cold | fast_hot | tt, 10 samples | bench | state |
 |---|---|---|---|---|---|---|---|
-| function | ≥ 4 and ≤ 6 dB | 5.022 | 5.064 | 5.128 |  | system | met (schematic) |
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.02 | 10.05 | 10.12 |  | trim | met (schematic) |
-| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.987 to 10.15 | trim | met (schematic) |
-| cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met (schematic) |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 7.985 |  | trim | met (schematic) |
-| noise | ≤ 90 uVrms | 64.68 |  | 67.33 |  | trim | met (schematic) |
-| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.72 | -73.22 | -70.18 |  | hd3 | met (schematic) |
-| image_rejection | ≥ 40 dB |  |  |  | 46.0 to 65.7 | trim | met (schematic) |
-| image_rejection_stretch | ≥ 50 dB |  |  |  | 46.0 to 65.7 | trim | stretch, missed by 2 samples |
-| power | ≤ 15 mW | 11.32 |  |  |  | system | met (schematic) |
-| stability_differential | ≥ 60 deg | 73.8 to 111.8 | 72.6 to 111.8 | 61.9 to 108.6 |  | stability | met (schematic) |
-| stability_common_mode | ≥ 45 deg | 52.0 to 56.6 | 56.9 to 60.7 | 48.2 to 53.9 |  | stability | met (schematic) |
-| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met (schematic) |
-| recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 |  | recovery | met (schematic) |
-| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.4 to 60.3 |  | ota | missed, pending |
-| ota_noise (own) | ≤ 12 nV/√Hz | 8.29 to 11.7 | 7.23 to 10.7 | 9.95 to 13.5 |  | ota | missed, pending |
-| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 |  | ota | met (schematic) |
-| comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.151 | 0.425 | 0.083 |  | comparator | met (schematic) |
-| comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.476 | comparator | met (schematic) |
-| comparator_speed (own) | ≤ 18.5 ns | 1.60 | 1.90 | 1.57 |  | comparator | met (schematic) |
+| function | ≥ 4 and ≤ 6 dB | 4.983 to 5.026 | 4.323 to 4.377 | 5.384 to 5.440 |  | system | met |
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.04 to 10.06 | 9.686 to 9.712 | 10.28 to 10.31 |  | trim | met |
+| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 10.00 to 10.07 | trim | met |
+| cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 7.985 |  | trim | met |
+| noise | ≤ 90 uVrms | 66.72 to 66.75 |  | 69.28 to 69.32 |  | trim | met |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.9 to -78.7 | -71.9 to -68.0 | -70.1 to -69.8 |  | hd3 | met |
+| image_rejection | ≥ 40 dB |  |  |  | 48.7 to 61.1 | trim | met |
+| image_rejection_stretch | ≥ 50 dB |  |  |  | 48.7 to 61.1 | trim | stretch, missed by 2 samples |
+| power | ≤ 15 mW | 11.32 |  |  |  | system | met |
+| stability_differential | ≥ 60 deg | 78.8 to 114.4 | 73.7 to 98.7 | 68.0 to 112.3 |  | stability | met |
+| stability_common_mode | ≥ 45 deg | 58.9 to 63.4 | 64.0 to 67.9 | 54.7 to 59.9 |  | stability | met |
+| startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met |
+| recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 |  | recovery | met |
+| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.5 to 60.4 |  | ota | missed, pending |
+| ota_noise (own) | ≤ 12 nV/√Hz | 8.82 to 11.8 | 7.78 to 10.8 | 10.5 to 13.6 |  | ota | missed, pending |
+| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 |  | ota | met |
+| comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.151 | 0.425 | 0.083 |  | comparator | met |
+| comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.438 | comparator | met |
+| comparator_speed (own) | ≤ 18.5 ns | 1.60 | 1.90 | 1.57 |  | comparator | met |
 | model_agreement, logic_bench, logic_reset, logic_slack, logic_routed |  |  |  |  |  | model, logic, flow | pending, not built |
 
-The same run printed the calibrated codes (30 at tt, 14 at slow_cold, 49 at fast_hot, 29 and
-30 over the samples) and the power at the other corners (6.35 mW at slow_cold, 19.8 mW at
-fast_hot, where the limit does not apply). The drawn core passes DRC, LVS and the
-capacitance-only extraction in `signoff run signoff/integrator_iq.toml`, with an area of
-136,380 um², but its extracted stability row (core_stability) is missed, 11.7 deg worst at slow_cold in
-the same CI run of that configuration, so every figure of the
-models configuration still comes from the schematic. Every missed figure and every part not
-built yet is listed in `signoff/pending`.
+The same run printed the calibrated codes (15 at tt, 3 at slow_cold, 31 at fast_hot; the
+wiring between the summing nodes, plates and outputs adds to every code's capacitance) and
+the power at the other corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit
+does not apply). The drawn core measures 127,111 um² and carries 14.5 pF of
+wiring capacitance. Outside CI, the crossed corners and 40 mismatch samples ran on the
+extracted core (doc/records.rst): the calibrated cutoff misses 10.4 MHz at ss, 1.08 V, -20 C
+with bcs passives (10.53 to 10.56 MHz), and image rejection is 45.7 dB at worst over the 40
+samples. Every missed figure and every part not built yet is listed in `signoff/pending`.
 
 ## Use
 
