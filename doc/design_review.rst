@@ -269,7 +269,7 @@ test or run named beside it. The state column gives what the runs named there pr
      - serious
      - Drawn fingers equal the schematic's, since wider mirror fingers ran the OTA's currents 30 % high; the models configuration simulates Magic's netlist with parallel fingers merged (m) and ngspice's klu solver.
      - CI wall time, system rows at every corner
-     - the extracted system testbench took 1,034 s at tt and 1,066 s at slow_cold, with four other simulations on the machine; without klu it ran past 25 minutes and was stopped
+     - the extracted system testbench took 1,034 s at tt and 1,066 s at slow_cold (signoff sim, with up to five other simulations on the machine); without klu it ran past 25 minutes and was stopped
 
    * - D13
      - At 1.08 V with ff devices at 85 C the first stage's drains sat at 0.31 V, the loads

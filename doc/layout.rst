@@ -43,7 +43,7 @@ array of 11 columns and 44 rows, surrounded by a ring of dummy units. The pitch 
 across and 8.12 um up. Each unit's top plate leaves upwards on TopMetal1 to a landing on
 Metal5, and its bottom plate has a Metal5 tab beside it, each with a Via4 down to a Metal4
 stub. The stubs run down to the row's tracks on Metal3, which lie under the bottom plates
-and lead to the spine of that row's channel.
+and run to the spine of that row's channel.
 
 Rows alternate I, Q, Q, I, so both channels share one centroid at the array's centre.
 Within a channel, cells pair up through the centre (row r with row 43 - r, column c with
@@ -64,9 +64,8 @@ Devices
 
 Every drawn finger count equals the schematic's ``ng``, and every size and finger count is a
 parameter at the top of the script. A current mirror's fingers are as wide as its reference's:
-on this kit a 10 um finger carries about 28 % more current a micron than a 4 um one, and the
-first drawing, with fewer and wider fingers, ran the OTA's tail and sinks 30 % high (design
-notes). The OTA's input pair is split into two halves a side and placed A B B A between two
+in the first drawing, with fewer and wider fingers, the 10 um fingers of the OTA's tail and
+sinks carried 27 to 31 % more current a micron than the 4 um reference (design notes). The OTA's input pair is split into two halves a side and placed A B B A between two
 dummies. The bank switches are scaled with their bit, in 12 um fingers from bit 2 upwards,
 which the schematic takes as drawn.
 
@@ -86,19 +85,19 @@ which the schematic takes as drawn.
      - 8
      - 36 (each sense resistor drawn as 8 segments in series)
 
-The extracted counts are from the netlist written by ``signoff run signoff/integrator_iq.toml
---only lvs,pex`` (configuration integrator_iq, kind analog, capacitance-only extraction). In
-the same run LVS matched 690 devices and 24 ports, the cell measured
-integrator_iq.area_um2 = 127,111 and the extracted wiring held 14.51 pF
+The extracted counts are from the netlist written by ``signoff run signoff/integrator_iq.toml``
+in the clean-clone CI run (configuration integrator_iq, kind analog, capacitance-only
+extraction). In that run LVS matched 690 devices and 24 ports, the cell measured
+integrator_iq.area_um2 = 127,111 and the extracted wiring held 13.31 pF
 (integrator_iq.wiring_fF).
 
 Magic writes one device a gate finger. For the filter's testbenches, ``make extracted`` runs
 ``signoff extract`` and ``layout/merge_fingers.py``, which joins the fingers that stand in
 parallel into one instance of one finger with ``m`` the count and the fingers' mean junction
 areas and perimeters, and keeps every wiring capacitor. The 560 fingers become 191 instances.
-``m`` keeps the fingers' junction perimeter where ``ng`` would not: one 16-finger second-stage
-device written with ``ng`` showed 85 fF on its drain against 103 fF for the 16 fingers, and
-with ``m`` 103 fF (ngspice, tt, ac at 100 MHz). signoff/illtrim.toml names this netlist as the
+``m`` keeps the fingers' junction perimeter where ``ng`` would hand the device model one
+finger's gate-edge perimeter; tests/test_merge_fingers.py checks in ngspice that a merged
+device has its fingers' drain capacitance. signoff/illtrim.toml names this netlist as the
 core's ``extracted``; signoff/integrator_iq.toml simulates Magic's own.
 
 Ports
@@ -142,7 +141,8 @@ PCell draws it. The picture above is made by::
 Limitations
 -----------
 
-Each output carries about 0.65 pF of wiring to vss, and the CMFB's sense node about 44 fF.
+Each output carries about 0.65 pF of wiring to vss, and the CMFB's sense node about 44 fF
+(sums of the wiring capacitors in the netlist of the same CI run).
 The grid's columns stand only at the array's two outer edges: with a column beside every
 unit, 0.2 um from the bottom plates, each output carried 0.96 pF. The OTA's 1.8 pF Miller capacitors,
 1.2 kohm nulling resistors and 100 fF CMFB bypass capacitors are sized for that load; the

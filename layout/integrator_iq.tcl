@@ -9,7 +9,7 @@ if {[catch {
     # ota sizes: name type w l drawn-fingers drain gate source
     # w is the total width in um, as in cells/ota.sp
     # drawn fingers equal the schematic's ng: a mirror's fingers are as wide as its reference's,
-    # since a 10 um finger against a 4 um reference carries 28 % more current a micron
+    # since 10 um fingers against a 4 um reference carried 27 to 31 % more current a micron
     set ota_bias {
         m0  nmos 4   1    1 ibias ibias vss
         m1  nmos 4   1    1 pbias ibias vss

@@ -62,8 +62,8 @@ fault).
 The same run printed the calibrated codes (15 at tt, 3 at slow_cold, 31 at fast_hot; the
 wiring between the summing nodes, plates and outputs adds to every code's capacitance) and
 the power at the other corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit
-does not apply). The drawn core measures 127,111 um² and carries 14.5 pF of
-wiring capacitance. Outside CI, the crossed corners and 40 mismatch samples ran on the
+does not apply). The drawn core measures 127,111 um² and carries 13.3 pF of
+wiring capacitance (the CI run of signoff/integrator_iq.toml). Outside CI, the crossed corners and 40 mismatch samples ran on the
 extracted core (doc/records.rst): the calibrated cutoff misses 10.4 MHz at ss, 1.08 V, -20 C
 with bcs passives (10.53 to 10.56 MHz), and image rejection is 45.7 dB at worst over the 40
 samples. Every missed figure and every part not built yet is listed in `signoff/pending`.

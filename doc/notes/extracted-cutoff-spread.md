@@ -8,7 +8,7 @@ On the schematic with 1.2 pF Miller capacitors the calibrated cutoff was 10.02, 
 | schematic | 1.8 pF | not run | 9.53 | 9.97 |
 | extracted | 1.5 pF | 10.22 to 10.24 | 9.95 to 9.98 | 10.40 to 10.43 |
 | extracted | 1.8 pF | 10.05 to 10.07 | 9.70 to 9.73 | 10.29 to 10.32 |
-| extracted, grid columns at the array's edges only | 1.8 pF | not run | 9.69 to 9.71 | 10.28 to 10.31 |
+| extracted, grid columns at the array's edges only | 1.8 pF | 10.04 to 10.06 | 9.69 to 9.71 | 10.28 to 10.31 |
 
 (MHz, both channels where two figures are given.) The replica measures 3R·C with a ramp that lasts microseconds, while the filter sets its cutoff at 10 MHz, where the OTA's finite bandwidth and the wiring on the summing nodes and outputs act. A larger Miller capacitor lowers the filter's cutoff against the replica's measure, and more at slow_cold than at fast_hot. The extraction raises it by 2 to 3 %.
 
@@ -20,4 +20,4 @@ The code also moved: 15 at tt and 3 at slow_cold on the extracted core, against 
 
 ## Runs
 
-The crossed-corner figures are f3db_mhz of the trim testbench in `make crossed` (benches/crossed/corners.toml, the library and benches of signoff/illtrim.toml, the merged netlist of the drawn core). Every other figure is f3db_mhz of `signoff sim signoff/illtrim.toml trim --corner CORNER --samples 0` (configuration illtrim, kind models; the extracted rows on the merged netlist of the drawn core, the schematic rows with `--schematic`), with the cells as described in each row.
+The last row is the cutoff row of the whole sign-off run in the clean-clone CI. The crossed-corner figures are f3db_mhz of the trim testbench in `make crossed` (benches/crossed/corners.toml, the library and benches of signoff/illtrim.toml, the merged netlist of the drawn core). Every other figure is f3db_mhz of `signoff sim signoff/illtrim.toml trim --corner CORNER --samples 0` (configuration illtrim, kind models; the extracted rows on the merged netlist of the drawn core, the schematic rows with `--schematic`), with the cells as described in each row.

@@ -14,6 +14,6 @@ The times and counts come from `signoff sim signoff/illtrim.toml system --corner
 
 With the drawn core in place of every integrator pair, the system testbench ran past 25 minutes at tt both with Magic's netlist (560 MOS fingers and 1,805 wiring capacitors a core) and with one whose fingers were merged (191 instances), and both runs were stopped. Both had used the same CPU time by then, so the devices were not what cost the time. A 0.4 us cut of the same deck showed where it went: 664 time points in 118 s, of which 62 s were spent factoring the matrix, which the wiring capacitors fill in for ngspice's default sparse solver. With `.option klu` the same cut took 34 s (2.3 s factoring) on the merged netlist and 94 s on Magic's own.
 
-The sign-off configuration now adds klu to its ngspice options and simulates the merged netlist (`make extracted`; the layout notes describe it). The whole system testbench then took 1,034 s at tt and 1,066 s at slow_cold, with four other simulations sharing the machine. ngspice runs its noise analysis only with the sparse solver, so the ota and trim testbenches switch to it just before their noise runs.
+The sign-off configuration now adds klu to its ngspice options and simulates the merged netlist (`make extracted`; the layout notes describe it). The whole system testbench then took 1,034 s at tt and 1,066 s at slow_cold, with up to five other simulations sharing the machine. Those runs had the drawing before the grid's inner columns were removed; the Miller capacitors and the finger counts were as now. ngspice runs its noise analysis only with the sparse solver, so the ota and trim testbenches switch to it just before their noise runs.
 
 The cut's figures come from plain ngspice runs of the 6 us deck that `signoff sim signoff/illtrim.toml system --corner tt` wrote, with its transient cut to 0.4 us and `rusage all` added; the whole runs' times are the wall times of `signoff sim signoff/illtrim.toml system --corner tt` and `--corner slow_cold` with the merged netlist and klu.
