@@ -11,7 +11,7 @@ CROSSINGS ?= tt_1v08,ff_1v08_hot,ss_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs,s
 CROSSED_BENCHES ?= startup ota stability comparator recovery trim
 MISMATCH_SAMPLES ?= 40
 
-.PHONY: all rtl layout extracted layout-plot python system test check crossed mismatch clean
+.PHONY: all rtl layout extracted layout-plot python system test check crossed mismatch flow datasheet clean
 
 all: rtl extracted
 
@@ -32,6 +32,17 @@ extracted: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT) cells/integrator_iq.sp cells/ota.sp cells/cmfb.sp cells/bank.sp layout/merge_fingers.py
 	signoff extract signoff/integrator_iq.toml integrator_iq
 	python3 layout/merge_fingers.py build/extracted/integrator_iq.spice $@
+
+# the calibration logic through the stock OpenROAD flow, work and reports in build/flow
+flow:
+	python3 flow/run.py build/flow
+
+# the datasheet's plots and tables, from the folder of a whole sign-off run
+DATASHEET_RUN ?= build/signoff/illtrim
+DATASHEET_OPTIONS ?=
+
+datasheet: python
+	python3 doc/datasheet.py $(DATASHEET_RUN) $(DATASHEET_OPTIONS)
 
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/integrator_iq_layout.png

@@ -41,6 +41,8 @@ xcode63 vdd hi hi hi hi hi hi out63p out63n tone_filter
 set num_threads=1
 save v(out0p) v(out0n) v(out63p) v(out63n)
 tran 0.5n 4u
+* eight digits can print two time points alike
+set numdgt=12
 wrdata hd3.txt v(out0p) v(out0n) v(out63p) v(out63n)
 .endc
 .end

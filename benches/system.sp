@@ -30,6 +30,8 @@ set num_threads=1
 save v(clk) v(rst_n) v(done) v(xdut.xcal.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(ip_i) v(in_i) v(ip_q) v(in_q) v(outp_i) v(outn_i) v(outp_q) v(outn_q) i(vdd)
 tran 1n 6u
+* eight digits can print two time points alike
+set numdgt=12
 wrdata system.txt v(clk) v(rst_n) v(done) v(xdut.xcal.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(ip_i) v(in_i) v(ip_q) v(in_q) v(outp_i) v(outn_i) v(outp_q) v(outn_q) i(vdd)
 .endc

@@ -117,6 +117,8 @@ xcal vdd 0 vcm refp refn clk rst_n done c0 c1 c2 c3 c4 c5 ib0 ib1 ib2 ib3 ib4 ib
 set num_threads=1
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) {" ".join(f"v(xcal.{node})" for node in TRIAL_NODES)}
 tran 1n {CAL_STOP}
+* eight digits can print two time points alike
+set numdgt=12
 wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) {" ".join(f"v(xcal.{node})" for node in TRIAL_NODES)}
 .endc
 .end
@@ -197,15 +199,19 @@ wrdata noise_{channel}.txt onoise_spectrum"""
     return table["x"], table["onoise"]
 
 
-def main():
-    cells = sys.argv[1:]
+def start(cells):
+    """Decks, run folder and supply of a command bench whose cell list is `cells`."""
     if not cells:
         raise BenchError("no cells listed: give the bench's cell list as arguments")
     decks = Decks(cells)
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     shutil.copy(decks.kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    return decks, work, float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    decks, work, vdd = start(sys.argv[1:])
+    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
 
     code = calibrate(decks, work, vdd)
     print(f"code = {code}")

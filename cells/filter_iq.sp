@@ -1,13 +1,13 @@
 .include $ROOT/cells/integrator_iq.sp
 
 * lossy integrator: input resistors, rf across the bank
-* 1902 ohm plus the 50 ohm source is R/2.56 rather than R/2.51, which makes up the 0.26 dB that
+* 1.89 kohm plus the 50 ohm source is R/2.58 rather than R/2.51, which makes up the 0.26 dB that
 * the otas' finite gain takes from the 8 dB passband
 .subckt lossy_network inp inn sump sumn outp outn vss
-xrinp inp sump vss rppd w=2u l=14.45u b=0
-xrinn inn sumn vss rppd w=2u l=14.45u b=0
-xrfp outn sump vss rppd w=2u l=38.4u b=0
-xrfn outp sumn vss rppd w=2u l=38.4u b=0
+xrinp inp sump vss rppd w=4u l=28.9u b=0 ; four times the unit's area, since these two set each channel's gain and so the image rejection
+xrinn inn sumn vss rppd w=4u l=28.9u b=0
+xrfp outn sump vss rppd w=4u l=76.8u b=0
+xrfn outp sumn vss rppd w=4u l=76.8u b=0
 .ends
 
 * tow-thomas a: r2 from the lossy integrator, rq across the bank

@@ -27,7 +27,7 @@ xm16 outp cbias sinkp vss sg13_lv_nmos w=80u l=0.5u ng=8 ; cascode, the sink alo
 xm17 outn cbias sinkn vss sg13_lv_nmos w=80u l=0.5u ng=8
 
 * miller compensation
-xrzp firstn zp vss rppd w=1u l=4.2u b=0 ; 1.2 kohm, zero near the output pole with the drawn core's 1 pf of wiring on each output
+xrzp firstn zp vss rppd w=1u l=4.2u b=0 ; 1.2 kohm, zero near the output pole with the drawn core's 0.65 pf of wiring on each output
 xrzn firstp zn vss rppd w=1u l=4.2u b=0
 xccp zp outp cap_cmim w=34.6u l=34.6u ; 1.8 pf, 60 deg or more at fast_hot on the extracted core, which adds 1 pf to each output
 xccn zn outn cap_cmim w=34.6u l=34.6u

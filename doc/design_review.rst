@@ -279,3 +279,23 @@ test or run named beside it. The state column gives what the runs named there pr
      - The CMFB's diodes are 12/1 um and each controlled load two of them, so the loads reach 1.4 times the pair's current and a common mode stuck high recovers through the CMFB itself. The ota bench starts a pair with its outputs stuck at vdd and at 0 V.
      - crossed-corner record; recovery and gain at the crossings
      - at the six crossings (doc/records.rst) the output common mode stays within 0.628 to 0.677 V, the gain within 7.93 to 8.07 dB and every loop keeps 69.8° differential; the calibrated cutoff misses 10.4 MHz at ss 1.08 V -20 C bcs (10.53 to 10.56 MHz, pending as crossed_cutoff)
+
+   * - D14
+     - The drawn bank's bits do not add. Plates of bits that are off sit on the output and
+       face plates on the summing node, so the step from code 31 to 32 is 13 units and the
+       capacitance falls from 47 to 48. A decision inside that step leaves the cutoff up
+       to 14 % high.
+     - serious
+     - None yet. The array needs grounded metal between plates of different bits, or off
+       plates parked away from the summing node's plates.
+     - model bench (the bank at every code), cutoff rows, crossed-corner record
+     - open, pending as crossed_cutoff; the three locked corners calibrate to 3, 15 and 31 and meet the cutoff row
+
+   * - D15
+     - Two of ten image-rejection samples missed the 50 dB stretch row, from about 1 %
+       of passband gain between the channels.
+     - minor
+     - Rin and Rf take four times the unit's area at the same resistance, chosen from the
+       model's image-rejection statistics.
+     - image_rejection and image_rejection_stretch rows (10 samples)
+     - 52.8 to 65.6 dB over seeds 1 to 10 at tt (trim bench); the 40-seed record was not repeated

@@ -207,3 +207,7 @@ sign-off run. All 40 samples finished.
 
 The figures come from ``make mismatch JOBS=5`` (``signoff sim signoff/illtrim.toml trim
 --corner tt --samples 40``), summed up by benches/records.py in build/mismatch/summary.md.
+
+Both records were made before Rin and Rf of the lossy stage took four times the unit's area
+(design review, D15), and neither was repeated after that change. Over the ten sign-off seeds
+the change took image rejection from 48.7 to 61.1 dB to 52.8 to 65.6 dB.

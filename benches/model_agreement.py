@@ -1,0 +1,264 @@
+"""Block simulations for the Python model, the model itself, and the transistors' calibrated cutoff."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from measure import MeasureError, f3db, read_table
+from trim import BenchError, calibrate, response, run, start
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import illtrim  # noqa: E402
+from model.__main__ import report  # noqa: E402
+from model.ota import fit, fit_noise  # noqa: E402
+from model.parameters import ParameterError, Parameters, load, save  # noqa: E402
+
+MISMATCH_COPIES = 200
+CODES = 64
+BANK_FREQUENCY = 1e6
+NOISE_FREQUENCIES = (100e3, 1e6)
+
+
+def mismatch_header(header):
+    """The same corner's passives with the kit's mismatch models, for the sigma of R and C."""
+    text, count = re.subn(r"^(\.lib\s+\S+cornerRES\.lib\s+res_[a-z]+)\s*$", r"\1_mismatch", header,
+                          flags=re.IGNORECASE | re.MULTILINE)
+    text, more = re.subn(r"^(\.lib\s+\S+cornerCAP\.lib\s+cap_[a-z]+)\s*$", r"\1_mismatch", text,
+                         flags=re.IGNORECASE | re.MULTILINE)
+    if count + more != 2 and "_mismatch" not in header:
+        raise BenchError("header has no resistor and capacitor corner to turn into its mismatch models")
+    return text
+
+
+def size(cell, instance):
+    """Geometry of one device as a cell file writes it, so the devices simulated are those drawn."""
+    text = (ROOT / "cells" / cell).read_text()
+    found = re.search(rf"^{instance}\s.*?\s((?:w|l|ng)=\S+(?:\s+(?:w|l|ng)=\S+)*)", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise BenchError(f"cells/{cell} has no device {instance}")
+    return found.group(1)
+
+
+def devices(decks, work):
+    """Unit R, input R, feedback R and unit C, nominal and as many drawn copies, and the replica's
+    forward switch."""
+    unit, input_size, feedback_size = (size("filter_iq.sp", name) for name in ("xr2p", "xrinp", "xrfp"))
+    cap = size("bank.sp", "xcf0")
+    switch_size = size("replica.sp", "xmfp")
+    lines = ["vhi hi 0 0.7", "vac ac 0 dc 0.65 ac 1"]
+    copies = {"unit": unit, "input": input_size, "feedback": feedback_size}
+    for name, geometry in copies.items():
+        for index in range(MISMATCH_COPIES):
+            lines.append(f"x{name}{index} hi {name}{index} 0 rppd {geometry} b=0")
+            lines.append(f"vs{name}{index} {name}{index} 0 0.6")
+    for index in range(MISMATCH_COPIES):
+        lines.append(f"xcap{index} ac cap{index} cap_cmim {cap}")
+        lines.append(f"vscap{index} cap{index} 0 0")
+    names = [f"i(vs{name}{index})" for name in copies for index in range(MISMATCH_COPIES)]
+    caps = [f"imag(i(vscap{index}))" for index in range(MISMATCH_COPIES)]
+    body = "\n".join(lines)
+    deck = f"""model device copies
+{mismatch_header(decks.header)}
+{body}
+.control
+set num_threads=1
+dc vhi 0.7 0.7 0.1
+wrdata copies_r.txt {" ".join(names)}
+ac lin 1 1meg 1meg
+wrdata copies_c.txt {" ".join(caps)}
+.endc
+.end
+"""
+    run(work, "copies", deck)
+    resistors = read_single(work / "copies_r.txt", len(names))
+    currents = np.abs(read_single(work / "copies_c.txt", len(caps), frequency=True))
+    drawn = {name: 0.1 / np.abs(resistors[index * MISMATCH_COPIES:(index + 1) * MISMATCH_COPIES])
+             for index, name in enumerate(copies)}
+    caps = currents / (2 * math.pi * 1e6)
+
+    # nominal devices, and the forward switch with its n-well on vcm as the replica has it
+    deck = f"""model nominal devices
+{decks.header}
+vhi hi 0 0.7
+vac ac 0 dc 0.65 ac 1
+vvcm vcm 0 0.65
+vsw sw 0 0.655
+xunit hi unit 0 rppd {unit} b=0
+vsunit unit 0 0.6
+xinput hi input 0 rppd {input_size} b=0
+vsinput input 0 0.6
+xfeedback hi feedback 0 rppd {feedback_size} b=0
+vsfeedback feedback 0 0.6
+xcap ac cap cap_cmim {cap}
+vscap cap 0 0
+xswitch sw 0 swd vcm sg13_lv_pmos {switch_size}
+vsswitch swd 0 0.645
+.control
+set num_threads=1
+dc vhi 0.7 0.7 0.1
+wrdata nominal_r.txt i(vsunit) i(vsinput) i(vsfeedback) i(vsswitch)
+ac lin 1 1meg 1meg
+wrdata nominal_c.txt imag(i(vscap))
+.endc
+.end
+"""
+    run(work, "nominal", deck)
+    unit_i, input_i, feedback_i, switch_i = read_single(work / "nominal_r.txt", 4)
+    unit_c = abs(read_single(work / "nominal_c.txt", 1, frequency=True)[0]) / (2 * math.pi * 1e6)
+    return {
+        "r_unit": 0.1 / abs(unit_i), "r_unit_sigma": float(np.std(drawn["unit"], ddof=1)),
+        "r_in": 0.1 / abs(input_i), "r_in_sigma": float(np.std(drawn["input"], ddof=1)),
+        "r_feedback": 0.1 / abs(feedback_i), "r_feedback_sigma": float(np.std(drawn["feedback"], ddof=1)),
+        "c_unit": unit_c, "c_unit_sigma": float(np.std(caps, ddof=1)),
+        "r_switch": 0.01 / abs(switch_i),
+    }
+
+
+def read_single(path, count, frequency=False):
+    """Values of `count` vectors at a single sweep point."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if data.shape != (1, 2 * count) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected one row of {2 * count} values, found shape {data.shape}")
+    return data[0, 1::2]
+
+
+def bank(decks, work, vdd):
+    """Feedback capacitance of the drawn bank between an output and its summing node at every code,
+    on the I half with every Q node held.
+
+    The outputs are driven and the summing nodes held, so the summing nodes' current is the bank's.
+    Every code is measured, because plates of bits that are off face those that are on, and the
+    bits' weights do not add. The Q half is held because its plates couple into the I half's.
+    """
+    steps = []
+    for code in range(CODES):
+        for bit in range(6):
+            steps.append(f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}")
+        steps.append(f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}")
+        steps.append("let current = imag(i(vsp))")
+        steps.append(f'echo "bank {code} $&current"')
+    deck = f"""model bank capacitance
+{decks.header}
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.65
+iref_i vdd ibias_i dc 10u
+iref_q vdd ibias_q dc 10u
+{chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(6))}
+vsp sump 0 0.65
+vsn sumn 0 0.65
+vop outp 0 dc 0.65 ac 0.5
+von outn 0 dc 0.65 ac 0.5 180
+vqp sumpq 0 0.65
+vqn sumnq 0 0.65
+vqop outpq 0 0.65
+vqon outnq 0 0.65
+xbank vdd 0 ibias_i ibias_q vcm sump sumn outp outn outp outn sumpq sumnq outpq outnq outpq outnq
++ 0 b0 b1 b2 b3 b4 b5 integrator_iq
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    text = run(work, "bank", deck)
+    rows = re.findall(r"^bank (\d+) (\S+)\s*$", text, re.MULTILINE)
+    if [int(code) for code, _ in rows] != list(range(CODES)):
+        raise BenchError(f"bank: expected one line for each of {CODES} codes, found {len(rows)}")
+    # sump faces outn, so the current is the bank's capacitance times the differential drive's half
+    return [abs(float(current)) / (2 * math.pi * BANK_FREQUENCY * 0.5) for _, current in rows]
+
+
+def ota(decks, work):
+    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture."""
+    deck = f"""model ota
+{decks.header}
+{decks.project("benches/ota_fixture.sp")}
+vdd vdd 0 {{vdd}}
+xmid vdd swing
+xquiet vdd quiet
+.control
+set num_threads=1
+ac dec 50 10 1e9
+let mid = (v(xmid.outp_i) - v(xmid.outn_i)) / (v(xmid.sump_i) - v(xmid.sumn_i))
+wrdata ota_gain.txt real(mid) imag(mid)
+* ngspice runs a noise analysis only with its sparse solver, not with klu
+option sparse
+noise v(xquiet.outp_i, xquiet.outn_i) v.xquiet.vcmsrc dec 20 1e4 1e8
+setplot noise1
+wrdata ota_noise.txt onoise_spectrum
+.endc
+.end
+"""
+    run(work, "ota", deck)
+    gain = read_table(work / "ota_gain.txt", ["re", "im"])
+    noise = read_table(work / "ota_noise.txt", ["onoise"])
+    a0, gbw, second = fit(gain["x"], gain["re"] + 1j * gain["im"])
+    low, high = (float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"])) for f in NOISE_FREQUENCIES)
+    white, corner = fit_noise(NOISE_FREQUENCIES[0], low, NOISE_FREQUENCIES[1], high)
+    return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second),
+            "ota_noise_white": white, "ota_flicker_corner_hz": corner}
+
+
+def comparator(decks, work):
+    """Offset of the comparator testbench's bisection, referred to the differential ramp."""
+    body = decks.project("benches/comparator.sp").splitlines()[1:]
+    body = [line for line in body if not re.match(r"\s*\.include\s+\$PDK_ROOT", line, re.IGNORECASE)]
+    text = run(work, "comparator", "model comparator offset\n" + decks.header + "\n" + "\n".join(body) + "\n")
+    found = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"comparator: expected one offset_mv line, found {len(found)}")
+    return float(found[0]) * 1e-3
+
+
+def main():
+    decks, work, vdd = start(sys.argv[1:])
+
+    # block simulations
+    values = {"corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
+              "vdd": vdd}
+    values.update(devices(decks, work))
+    feedback = bank(decks, work, vdd)
+    values["bank_f"] = feedback
+    values.update(ota(decks, work))
+    values["comparator_offset_v"] = comparator(decks, work)
+    save(Parameters(**values), work / "parameters.json")
+
+    # the model, read back from the file it runs on
+    parameters = load(work / "parameters.json")
+    code, model_hz, rejection, lines = report(parameters)
+    print("\n".join(lines))
+    np.savetxt(work / "image_rejection.txt", rejection, fmt="%.4f", header="model image rejection at 1.75 MHz, dB")
+
+    # transistors: the same calibration as trim, then the response at the code found
+    transistor_code = calibrate(decks, work, vdd)
+    print(f"code = {transistor_code}")
+    freq, h_ii, _ = response(decks, work, transistor_code, vdd, "i")
+    freq_q, _, h_qq = response(decks, work, transistor_code, vdd, "q")
+    if not np.array_equal(freq, freq_q):
+        raise BenchError("the two AC sweeps differ")
+    at_code = illtrim.f3db(illtrim.channel(parameters, transistor_code))
+    print(f"model_f3db_at_transistor_code_mhz = {at_code / 1e6:.6g}")
+    for h in (h_ii, h_qq):
+        measured = f3db(freq, h)
+        error = (model_hz - measured) / measured * 100
+        print(f"f3db_mhz = {measured / 1e6:.6g}")
+        print(f"cutoff_error_signed_pct = {error:.4g}")
+        print(f"cutoff_error_pct = {abs(error):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, ParameterError, OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

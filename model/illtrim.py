@@ -1,0 +1,172 @@
+"""Calibrated cutoff, its error budget, noise and image rejection of one corner's parameters."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import calibration, replica
+from .filter import BOLTZMANN, Channel, f3db
+from .ota import Ota
+
+V_REF = calibration.V_REF
+PERIOD = 1 / calibration.CLOCK_HZ
+TARGET_HZ = 10e6
+IMAGE_HZ = 1.75e6
+NOISE_BAND_HZ = (0.1e6, 10e6)
+IMAGE_DRAWS = 10000
+BUDGET_DRAWS = 2000
+SEED = 1
+IDEAL_OTA = Ota(a0=1e7, gbw_hz=1e14, second_pole_hz=math.inf, noise_white=0.0)
+
+
+def replica_resistance(parameters, switch=True):
+    return 3 * parameters.r_unit + (parameters.r_switch if switch else 0.0)
+
+
+def search(parameters, ota=None, offset=None, switch=True):
+    """Code and bit trials of the search, each trial judged on the replica's ramp."""
+    ota = parameters.ota if ota is None else ota
+    offset = parameters.comparator_offset_v if offset is None else offset
+    resistance = replica_resistance(parameters, switch)
+
+    def decide(code):
+        c = parameters.bank(code)
+        ramp = replica.ramp(V_REF, PERIOD, resistance, c, ota)
+        return ramp > calibration.THRESHOLD_RATIO * V_REF + offset
+
+    return calibration.search(decide)
+
+
+def channel(parameters, code, ota=None):
+    c = parameters.bank(code)
+    r = parameters.r_unit
+    return Channel(r_in=parameters.r_in, r_feedback=parameters.r_feedback, r_2=r, r_q=r, r_3=r, r_4=r, c_1=c, c_2=c, c_3=c,
+                   ota=parameters.ota if ota is None else ota)
+
+
+def calibrated_cutoff(parameters):
+    code, trials = search(parameters)
+    return code, trials, f3db(channel(parameters, code))
+
+
+def passband_gain(parameters, code):
+    return abs(channel(parameters, code).response([100e3])[0])
+
+
+def noise_uvrms(parameters, code, points=400):
+    """Output noise over the band, referred to the input by the gain at 100 kHz."""
+    chan = channel(parameters, code)
+    freq = np.geomspace(*NOISE_BAND_HZ, points)
+    density = chan.noise_density(freq, parameters.temperature_k)
+    power = np.trapezoid(density ** 2, freq)
+    return math.sqrt(power) / passband_gain(parameters, code) * 1e6
+
+
+def decision_hz(ratio):
+    """Cutoff 1/(2 pi RC) of the RC whose ideal ramp equals `ratio` times V_ref."""
+    return 3 * ratio / (2 * math.pi * PERIOD)
+
+
+def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
+    """Cutoff error lines in percent of the cutoff: systematic ones as numbers, random ones as
+    (mean, sigma) over draws.
+
+    The code step compares the ideal cutoff at the code found with the target. The others are
+    the shift that each effect alone gives, taken without the code step.
+    """
+    k = calibration.THRESHOLD_RATIO
+    c = parameters.bank(code)
+    lines = {}
+
+    ideal_code, _ = search(parameters, ota=IDEAL_OTA, offset=0.0, switch=False)
+    ideal_c = parameters.bank(ideal_code)
+    lines["code step"] = (1 / (2 * math.pi * parameters.r_unit * ideal_c) / TARGET_HZ - 1) * 100
+
+    lines["comparator offset"] = parameters.comparator_offset_v / (k * V_REF) * 100
+
+    # the ramp falls short by the OTA's error, so the search settles on a smaller C
+    ratio = (replica.ideal_ramp(V_REF, PERIOD, 3 * parameters.r_unit, c)
+             / replica.ramp(V_REF, PERIOD, 3 * parameters.r_unit, c, parameters.ota))
+    lines["replica OTA gain and GBW"] = (ratio - 1) * 100
+    lines["filter OTA gain and GBW"] = (f3db(channel(parameters, code)) / f3db(channel(parameters, code, IDEAL_OTA))
+                                        - 1) * 100
+    lines["steering switch resistance"] = parameters.r_switch / (3 * parameters.r_unit) * 100
+
+    # replica against filter: the replica's three units and bank against each filter stage's own
+    rng = np.random.default_rng(seed)
+    units = calibration.FIXED_UNITS + code
+    c_sigma = parameters.c_unit_sigma / parameters.c_unit / math.sqrt(units)
+    r_sigma = parameters.r_unit_sigma / parameters.r_unit
+    replica_rc = ((1 + rng.normal(0, r_sigma / math.sqrt(6), draws))
+                  * (1 + rng.normal(0, c_sigma / math.sqrt(2), draws)))
+    filter_shift = _filter_draws(parameters, code, rng, draws, c_sigma)
+    shift = (filter_shift * replica_rc - 1) * 100
+    lines["replica against filter, R and C"] = (float(np.mean(shift)), float(np.std(shift)))
+
+    # kT/C at the auto-zero and at the strobe on both bank halves, and the 3R's noise over the window
+    kt = BOLTZMANN * parameters.temperature_k
+    sampled = 4 * kt / c
+    integrated = 2 * (4 * kt / (3 * parameters.r_unit)) * PERIOD / 2 / c ** 2
+    lines["replica noise"] = (0.0, math.sqrt(sampled + integrated) / (k * V_REF) * 100)
+    return lines
+
+
+def _filter_draws(parameters, code, rng, draws, c_sigma):
+    """Cutoff of a channel with every resistor pair and bank drawn, over the nominal one."""
+    base = channel(parameters, code, IDEAL_OTA)
+    r_sigmas = {"r_feedback": parameters.r_feedback_sigma / parameters.r_feedback,
+                **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4")}}
+    drawn = dataclasses.replace(
+        base,
+        **{name: getattr(base, name) * (1 + rng.normal(0, sigma / math.sqrt(2), draws))
+           for name, sigma in r_sigmas.items()},
+        **{name: getattr(base, name) * (1 + rng.normal(0, c_sigma / math.sqrt(2), draws))
+           for name in ("c_1", "c_2", "c_3")})
+    return f3db_draws(drawn) / f3db(base)
+
+
+def f3db_draws(drawn, reference=100e3, points=801):
+    """-3 dB frequency of every draw, from a fine grid between 1 and 100 MHz in log frequency."""
+    level = 20 * np.log10(np.abs(drawn.response_at(reference))) - 10 * math.log10(2)
+    grid = np.geomspace(1e6, 100e6, points)
+    magnitude = np.stack([20 * np.log10(np.abs(drawn.response_at(f))) for f in grid], axis=-1)
+    below = magnitude < level[:, None]
+    if not np.all(below[:, -1]) or np.any(below[:, 0]):
+        raise ValueError("a drawn channel's -3 dB point lies outside 1 to 100 MHz")
+    index = np.argmax(below, axis=1)
+    rows = np.arange(len(index))
+    upper, lower = magnitude[rows, index - 1], magnitude[rows, index]
+    fraction = (upper - level) / (upper - lower)
+    logs = np.log10(grid)
+    return 10 ** (logs[index - 1] + fraction * (logs[index] - logs[index - 1]))
+
+
+def image_rejection(parameters, code, draws=IMAGE_DRAWS, seed=SEED, area=None):
+    """Image rejection at 1.75 MHz of I/Q pairs drawn over R and C mismatch, in dB.
+
+    A pair's differential value is the mean of its two sides, so its sigma is the device's
+    over root two. A bank of n units has the unit's relative sigma over root n. `area` scales
+    the area of named elements (r_in, r_feedback, ...), whose sigma then falls as its root.
+    """
+    rng = np.random.default_rng(seed)
+    base = channel(parameters, code)
+    units = calibration.FIXED_UNITS + code
+    sigmas = {
+        "r_in": parameters.r_in_sigma / parameters.r_in,
+        "r_feedback": parameters.r_feedback_sigma / parameters.r_feedback,
+        **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4")},
+        **{name: parameters.c_unit_sigma / parameters.c_unit / math.sqrt(units) for name in ("c_1", "c_2", "c_3")},
+    }
+
+    for name, factor in (area or {}).items():
+        sigmas[name] /= math.sqrt(factor)
+
+    def drawn():
+        return dataclasses.replace(base, **{
+            name: getattr(base, name) * (1 + rng.normal(0, sigma / math.sqrt(2), draws))
+            for name, sigma in sigmas.items()})
+
+    h_i = drawn().response_at(IMAGE_HZ)
+    h_q = drawn().response_at(IMAGE_HZ)
+    return 20 * np.log10(np.abs(h_i + h_q) / np.abs(h_i - h_q))

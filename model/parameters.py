@@ -1,0 +1,100 @@
+"""Block figures that the model runs on, as its bench writes them for one corner."""
+
+import json
+import math
+import pathlib
+from dataclasses import asdict, dataclass, fields
+
+from .calibration import CODES
+from .ota import Ota
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    temperature_c: float
+    vdd: float
+    r_unit: float
+    r_unit_sigma: float
+    r_in: float
+    r_in_sigma: float
+    r_feedback: float
+    r_feedback_sigma: float
+    c_unit: float
+    c_unit_sigma: float
+    bank_f: tuple
+    r_switch: float
+    comparator_offset_v: float
+    ota_a0: float
+    ota_gbw_hz: float
+    ota_second_pole_hz: float
+    ota_noise_white: float
+    ota_flicker_corner_hz: float
+
+    @property
+    def temperature_k(self):
+        return self.temperature_c + 273.15
+
+    def bank(self, code):
+        """Feedback capacitance of the drawn bank at a code."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+        return self.bank_f[code]
+
+    @property
+    def ota(self):
+        return Ota(self.ota_a0, self.ota_gbw_hz, self.ota_second_pole_hz, self.ota_noise_white,
+                   self.ota_flicker_corner_hz)
+
+
+POSITIVE = {"r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
+            "ota_noise_white"}
+NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz"}
+
+
+def load(path):
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from error
+    if not isinstance(data, dict):
+        raise ParameterError(f"{path}: not a table of parameters")
+    names = {field.name for field in fields(Parameters)}
+    missing = sorted(names - data.keys())
+    unknown = sorted(data.keys() - names)
+    if missing or unknown:
+        raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
+    for name in ("bank_f",):
+        table = data[name]
+        if (not isinstance(table, list) or len(table) != CODES
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                           for value in table)):
+            raise ParameterError(f"{path}: {name} must list {CODES} positive capacitances, one a code")
+        data[name] = tuple(float(value) for value in table)
+    for name in names - {"corner", "bank_f"}:
+        value = data[name]
+        if isinstance(value, str) and value == "inf" and name == "ota_second_pole_hz":
+            data[name] = value = math.inf
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise ParameterError(f"{path}: {name} is not a number")
+        if name in POSITIVE and not value > 0:
+            raise ParameterError(f"{path}: {name} must be positive")
+        if name in NON_NEGATIVE and value < 0:
+            raise ParameterError(f"{path}: {name} must not be negative")
+        if math.isinf(value) and name != "ota_second_pole_hz":
+            raise ParameterError(f"{path}: {name} is infinite")
+    if not isinstance(data["corner"], str) or not data["corner"]:
+        raise ParameterError(f"{path}: corner must be named")
+    return Parameters(**data)
+
+
+def save(parameters, path):
+    data = asdict(parameters)
+    data["bank_f"] = list(data["bank_f"])
+    if math.isinf(data["ota_second_pole_hz"]):
+        data["ota_second_pole_hz"] = "inf"
+    pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")

@@ -22,34 +22,38 @@ are rppd and capacitors cap_cmim.
 
 ## Results
 
-The figures below come from the whole sign-off run of `signoff run signoff/illtrim.toml`
-(configuration of kind models) that `.ci/run` made on a clean clone. Every integrator pair is
-the drawn core, integrator_iq, as Magic extracts it with its wiring capacitance (fingers
-merged by `make extracted`); the bias, the comparator and the kit's logic cells are simulated
-from their schematics, so signoff calls a row "met on the schematic" wherever a testbench
-holds one of them. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors
-and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch samples run at tt with
-seeds 1 to 10. Ranges give the least and greatest values that a bench printed (both
-channels, every case). That run ended SIGNOFF OPEN with every failed item in
-`signoff/pending`. The same CI run gave SIGNOFF PASS for the drawn core's own configuration,
-`signoff/integrator_iq.toml` (DRC, LVS, extraction, core_stability and the planted layout
-fault).
+The figures below come from a whole sign-off run of `signoff run signoff/illtrim.toml`
+(configuration of kind models), the run from which `make datasheet` made the datasheet,
+doc/datasheet.rst, which gives every row with its corner and netlist. Every integrator pair is
+the drawn core, integrator_iq, as Magic extracts it with its wiring capacitance (fingers merged
+by `make extracted`); the bias, the comparator and the kit's logic cells are simulated from
+their schematics, so signoff calls a row "met on the schematic" wherever a testbench holds one
+of them. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors and
+capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch samples run at tt with seeds 1
+to 10. Ranges give the least and greatest values that a bench printed (both channels, every
+case). The run ended SIGNOFF OPEN with every failed item in `signoff/pending`, and its three
+planted faults were caught.
 
 | row | limit | tt | slow_cold | fast_hot | tt, 10 samples | bench | state |
 |---|---|---|---|---|---|---|---|
-| function | ≥ 4 and ≤ 6 dB | 4.983 to 5.026 | 4.323 to 4.377 | 5.384 to 5.440 |  | system | met |
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.04 to 10.06 | 9.686 to 9.712 | 10.28 to 10.31 |  | trim | met |
+| function | ≥ 4 and ≤ 6 dB | 5.028 to 5.071 | 4.364 to 4.417 | 5.432 to 5.488 |  | system | met |
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.03 to 10.05 | 9.684 to 9.710 | 10.28 to 10.31 |  | trim | met |
 | cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 10.00 to 10.07 | trim | met |
 | cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 8.018 | 8.017 | 7.985 |  | trim | met |
-| noise | ≤ 90 uVrms | 66.72 to 66.75 |  | 69.28 to 69.32 |  | trim | met |
-| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.9 to -78.7 | -71.9 to -68.0 | -70.1 to -69.8 |  | hd3 | met |
-| image_rejection | ≥ 40 dB |  |  |  | 48.7 to 61.1 | trim | met |
-| image_rejection_stretch | ≥ 50 dB |  |  |  | 48.7 to 61.1 | trim | stretch, missed by 2 samples |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.066 | 8.063 | 8.035 |  | trim | met |
+| noise | ≤ 90 uVrms | 66.41 to 66.45 |  | 68.96 to 69.00 |  | trim | met |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.8 to -78.5 | -71.7 to -68.1 | -70.0 to -69.7 |  | hd3 | met |
+| image_rejection | ≥ 40 dB |  |  |  | 52.76 to 65.61 | trim | met |
+| image_rejection_stretch | ≥ 50 dB |  |  |  | 52.76 to 65.61 | trim | stretch, met |
 | power | ≤ 15 mW | 11.32 |  |  |  | system | met |
-| stability_differential | ≥ 60 deg | 78.8 to 114.4 | 73.7 to 98.7 | 68.0 to 112.3 |  | stability | met |
+| stability_differential | ≥ 60 deg | 78.8 to 114.5 | 73.7 to 99.5 | 68.0 to 112.3 |  | stability | met |
 | stability_common_mode | ≥ 45 deg | 58.9 to 63.4 | 64.0 to 67.9 | 54.7 to 59.9 |  | stability | met |
 | startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met |
+| model_agreement | ≤ 2 % | 0.29 to 0.49 | 0.15 to 0.41 | 2.37 to 2.67 |  | model | missed at fast_hot, pending |
+| logic_bench | 0 failures | 0 |  |  |  | logic | met |
+| logic_reset | 0 unknown outputs | 0 |  |  |  | logic | met |
+| logic_slack | ≥ 0 ns | 0.121 to 4.85 |  |  |  | flow | met |
+| logic_routed | 0 violations | 0 |  |  |  | flow | met |
 | recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 |  | recovery | met |
 | ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.5 to 60.4 |  | ota | missed, pending |
 | ota_noise (own) | ≤ 12 nV/√Hz | 8.82 to 11.8 | 7.78 to 10.8 | 10.5 to 13.6 |  | ota | missed, pending |
@@ -57,16 +61,21 @@ fault).
 | comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.151 | 0.425 | 0.083 |  | comparator | met |
 | comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.438 | comparator | met |
 | comparator_speed (own) | ≤ 18.5 ns | 1.60 | 1.90 | 1.57 |  | comparator | met |
-| model_agreement, logic_bench, logic_reset, logic_slack, logic_routed |  |  |  |  |  | model, logic, flow | pending, not built |
 
-The same run printed the calibrated codes (15 at tt, 3 at slow_cold, 31 at fast_hot; the
-wiring between the summing nodes, plates and outputs adds to every code's capacitance) and
-the power at the other corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit
-does not apply). The drawn core measures 127,111 um² and carries 13.3 pF of
-wiring capacitance (the CI run of signoff/integrator_iq.toml). Outside CI, the crossed corners and 40 mismatch samples ran on the
-extracted core (doc/records.rst): the calibrated cutoff misses 10.4 MHz at ss, 1.08 V, -20 C
-with bcs passives (10.53 to 10.56 MHz), and image rejection is 45.7 dB at worst over the 40
-samples. Every missed figure and every part not built yet is listed in `signoff/pending`.
+The logic rows run once, with no analog corner: the logic bench in Icarus (336 cases around
+the calibration model, and the reset test), and the flow bench through OpenROAD at the kit's
+slow and fast Liberty corners with a 5 % derate. The same run printed the calibrated codes (15
+at tt, 3 at slow_cold, 31 at fast_hot) and the power at the other corners (6.35 mW at
+slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The model bench's own figures
+(its predicted code, noise and image-rejection yield, and its cutoff budget) are in the
+datasheet. The drawn core measures 127,111 um² and carries 13.3 pF of wiring capacitance (the
+CI run of signoff/integrator_iq.toml for the layout as drawn now).
+
+Outside CI, the crossed corners and 40 mismatch samples ran on the extracted core before Rin
+and Rf were enlarged (doc/records.rst): the calibrated cutoff misses 10.4 MHz at ss, 1.08 V,
+-20 C with bcs passives (10.53 to 10.56 MHz). The model bench found the reason in the drawn
+bank, whose bits do not add (design review, D14). Every missed figure is listed in
+`signoff/pending`.
 
 ## Use
 
@@ -83,10 +92,13 @@ everything that failed is listed in `signoff/pending`.
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers (layout/merge_fingers.py) into build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
 | `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md and recorded in doc/records.rst |
 | `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md and recorded in doc/records.rst |
+| `make flow` | the calibration logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), with its work in build/flow; the flow bench of the sign-off run does the same |
+| `make datasheet` | the datasheet's plots and tables (doc/datasheet/) from the folder of a whole sign-off run, build/signoff/illtrim by default |
 
 Every command first installs the Python packages that it needs (numpy, scipy, pytest,
 matplotlib) and compiles the calibration logic for co-simulation (`make rtl`). `.ci/run` runs
-`make check`. Magic, Netgen and KLayout are needed for the drawn core.
+`make check`. Magic, Netgen and KLayout are needed for the drawn core, Yosys, OpenROAD and
+OpenROAD-flow-scripts (`$FLOW_HOME`) for the logic's flow.
 
 ## Ports
 
@@ -131,7 +143,7 @@ code 0 until done.
 | cmfb | 45 kohm rppd sense pair with 100 fF bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
 | bank | 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit (12 um fingers from bit 2, as drawn), off bits' free plates tied to the OTA output by a transmission gate |
 | integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks and a transmission-gate reset switch across each bank, with the OTA's outputs on drivep/driven beside outp/outn |
-| filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too |
+| filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too; the lossy stage's Rin and Rf have four times the unit's area for image rejection |
 | replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 4 + 27 + 4 quarter-unit rppd threshold divider (k = 27/35) |
 | comparator | resistor-loaded NMOS preamplifier auto-zeroed through its own drains, an ac-coupled second stage auto-zeroed the same way, 1.44 pF ramp and threshold capacitors, StrongARM latch, SR latch behind equal inverters |
 | bias | beta multiplier with a 38/1 um rppd resistor and a start-up device, ten separate 10 uA PMOS outputs |
@@ -146,7 +158,9 @@ The drawn core's floorplan and matching are described in doc/layout.rst.
 | cells | one block a file: ota, cmfb, bank, integrator_iq, filter_iq, replica, comparator, bias, illtrim |
 | layout | the drawn core's Magic script, its GDS helpers and the finger-merging step for its extracted netlist |
 | rtl | illtrim_cal.sv, the calibration logic |
-| benches | ngspice decks and the Python measurement code; cosim holds the logic's co-simulation wrapper, crossed the crossed corners |
+| model | the Python model: replica ramp and search, the filter's node equations, noise, cutoff budget and image-rejection statistics |
+| flow | the logic's OpenROAD flow: its configuration, constraints and run script |
+| benches | ngspice decks, command benches (trim, model_agreement, logic) and the Python measurement code; cosim holds the logic's co-simulation wrapper, logic its Icarus testbenches, crossed the crossed corners |
 | signoff | the two sign-off configurations (illtrim, kind models; integrator_iq, kind analog), their locked limits and the pending list |
 | tests | pytest tests, their inputs (cases) and planted faults (faults) |
-| doc | the design review, the layout description, the records of the crossed corners and the long mismatch run (records.rst) and the design notes |
+| doc | the datasheet (datasheet.rst, with its generator and generated plots and tables), the design review, the layout description, the records of the crossed corners and the long mismatch run (records.rst) and the design notes |

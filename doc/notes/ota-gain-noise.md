@@ -2,7 +2,7 @@
 
 ## Design
 
-The OTA keeps its two-stage Miller form. The input pair is 64/1.5 um on a 200 uA tail. Its first-stage loads are 36/3 um fixed devices (60 uA) and 24/1 um devices driven by the CMFB (40 uA at balance). The second stage is a 192/0.3 um PMOS on 400 uA sinks, each sink under a 80/0.5 um NMOS cascode whose gate comes from a quarter-length diode. Compensation is 1.2 pF with 1 kohm of rppd in series. The OTA and its CMFB are sized for about 1.1 mA.
+The OTA keeps its two-stage Miller form. The input pair is 64/1.5 um on a 200 uA tail. Its first-stage loads are 36/3 um fixed devices (60 uA) and 24/1 um devices driven by the CMFB (40 uA at balance). The second stage is a 192/0.3 um PMOS on 400 uA sinks, each sink under a 80/0.5 um NMOS cascode whose gate comes from a quarter-length diode. Compensation is now 1.8 pF with 1.2 kohm of rppd in series, sized on the extracted core (note on the phase margin of the extracted core); the attempts below were made with 1.2 pF and 1 kohm. The OTA and its CMFB are sized for about 1.1 mA.
 
 The ota testbench reads the open-loop gain as the ratio of the output to the summing-node voltage at 1 kHz, in an integrator closed at dc by 100 kohm across each bank and fed through 100 kohm from a differential source that sets the output level. The input noise is the output noise of an integrator whose banks carry noiseless 100 kohm resistors, so the ota is a unity-gain follower and nothing else in the loop adds noise. The gain-bandwidth product is |A|·f at 10 MHz, on the -20 dB/decade slope.
 
@@ -43,6 +43,6 @@ A fifth direction, a cross-coupled PMOS pair in the first-stage load that cancel
 
 ## Passband gain
 
-The lossy stage's input resistor was sized for the first OTA's 47 dB. With the gain above, it is 1902 ohm (w = 2 um, l = 14.45 um), R/2.56 with the 50 ohm source. The trim testbench gave gain_db of 8.018 dB at tt, 8.017 dB at slow_cold and 7.985 dB at fast_hot (`signoff sim signoff/illtrim.toml trim`, schematic, no mismatch samples). With the earlier 1844 ohm it gave 8.278 dB at tt and 8.244 dB at fast_hot on this OTA.
+The lossy stage's input resistor was sized for the first OTA's 47 dB. With the gain above, it is 1902 ohm (w = 2 um, l = 14.45 um), R/2.56 with the 50 ohm source. The trim testbench gave gain_db of 8.018 dB at tt, 8.017 dB at slow_cold and 7.985 dB at fast_hot (`signoff sim signoff/illtrim.toml trim`, schematic, no mismatch samples). With the earlier 1844 ohm it gave 8.278 dB at tt and 8.244 dB at fast_hot on this OTA. Rin and Rf later took four times the area at the same length-to-width ratio (note on image rejection against the 50 dB stretch row), which put Rin at 1.89 kohm and the gain at 8.07 dB at tt.
 
-A 1.4 pF Miller capacitor was tried last and is not in the design: the drawn core and the whole sign-off run use 1.2 pF, where the differential margin is 61.9 deg at fast_hot (replica in reset) and the gain-bandwidth 157 to 160 MHz (`signoff run signoff/illtrim.toml`, schematic). Figures above that name 1.4 pF come from that trial.
+A 1.4 pF Miller capacitor was tried after that on the schematic and was not kept. With 1.2 pF the differential margin is 61.9 deg at fast_hot (replica in reset) and the gain-bandwidth 157 to 160 MHz (`signoff run signoff/illtrim.toml`, schematic). Figures above that name 1.4 pF come from that trial.

@@ -30,4 +30,4 @@ The least common-mode margin is Tow-Thomas B's at code 0 at every corner, with t
 
 The margin to the 65 deg schematic budget is smallest in the replica's reset case at fast_hot. The comparator's ramp capacitors grew from 1.02 to 1.44 pF, which took that case from 65.9 to 61.9 deg with a 1.2 pF Miller capacitor, and a 1.4 pF capacitor was tried after that. The OTA now has 1.8 pF, sized on the extracted core. The nulling resistor sets the balance between slow_cold and fast_hot. With 1.1 kohm (l = 4.0 um) in place of 1 kohm and the 1.2 pF capacitor, fast_hot rose from 61.9 to 63.0 deg while slow_cold fell from 72.6 to 66.4 deg, each case run on its own.
 
-A 1.4 pF Miller capacitor was tried last and is not in the design: the drawn core and the whole sign-off run use 1.2 pF, where the differential margin is 61.9 deg at fast_hot (replica in reset) and the gain-bandwidth 157 to 160 MHz (`signoff run signoff/illtrim.toml`, schematic). Figures above that name 1.4 pF come from that trial.
+A 1.4 pF Miller capacitor was tried after that on the schematic and was not kept. With 1.2 pF the differential margin is 61.9 deg at fast_hot (replica in reset) and the gain-bandwidth 157 to 160 MHz (`signoff run signoff/illtrim.toml`, schematic). Figures above that name 1.4 pF come from that trial.
