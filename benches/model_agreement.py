@@ -131,7 +131,33 @@ def read_single(path, count, frequency=False):
     return data[0, 1::2]
 
 
-def bank(decks, work, vdd):
+def bias(decks, work):
+    """Current of one bias output into an OTA's input diode, which every OTA's mirrors scale."""
+    deck = f"""model bias current
+{decks.header}
+{decks.project("benches/loads.sp")}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 out ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
+vmeasure out load 0
+xload load 0 bias_load
+{chr(10).join(f"xl{index} ib{index} 0 bias_load" for index in range(1, 10))}
+.nodeset v(xbias.ngate)=0.4 v(xbias.pgate)={{vdd-0.5}} v(xbias.sense)={{vdd}}
+.control
+set num_threads=1
+op
+let current = i(vmeasure)
+echo "bias_current $&current"
+.endc
+.end
+"""
+    text = run(work, "bias", deck)
+    found = re.findall(r"^bias_current (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or not float(found[0]) > 0:
+        raise BenchError(f"bias: expected one positive current, found {found}")
+    return float(found[0])
+
+
+def bank(decks, work, vdd, current):
     """Feedback capacitance of the drawn bank between an output and its summing node at every code,
     on the I half with every Q node held.
 
@@ -150,8 +176,8 @@ def bank(decks, work, vdd):
 {decks.header}
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.65
-iref_i vdd ibias_i dc 10u
-iref_q vdd ibias_q dc 10u
+iref_i vdd ibias_i dc {current:.6g}
+iref_q vdd ibias_q dc {current:.6g}
 {chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(6))}
 vsp sump 0 0.65
 vsn sumn 0 0.65
@@ -177,14 +203,15 @@ set num_threads=1
     return [abs(float(current)) / (2 * math.pi * BANK_FREQUENCY * 0.5) for _, current in rows]
 
 
-def ota(decks, work):
-    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture."""
+def ota(decks, work, current):
+    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture, fed
+    with the bias cell's current of this corner rather than the testbench's 10 uA."""
     deck = f"""model ota
 {decks.header}
 {decks.project("benches/ota_fixture.sp")}
 vdd vdd 0 {{vdd}}
-xmid vdd swing
-xquiet vdd quiet
+xmid vdd swing iref={current:.6g}
+xquiet vdd quiet iref={current:.6g}
 .control
 set num_threads=1
 ac dec 50 10 1e9
@@ -226,9 +253,10 @@ def main():
     values = {"corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
               "vdd": vdd}
     values.update(devices(decks, work))
-    feedback = bank(decks, work, vdd)
-    values["bank_f"] = feedback
-    values.update(ota(decks, work))
+    current = bias(decks, work)
+    values["bias_current_a"] = current
+    values["bank_f"] = bank(decks, work, vdd, current)
+    values.update(ota(decks, work, current))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
 

@@ -1,8 +1,8 @@
 * 100 kohm across each bank closes the loop at dc, and 100 kohm inputs from a differential
 * source set the output level, so the gain is read at mid-swing and at both ends of the swing
-.subckt swing vdd vdiff_i=0 vdiff_q=0
-iref_i vdd ibias_i dc 10u
-iref_q vdd ibias_q dc 10u
+.subckt swing vdd vdiff_i=0 vdiff_q=0 iref=10u
+iref_i vdd ibias_i dc {iref}
+iref_q vdd ibias_q dc {iref}
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
 vip_i ip_i 0 dc {0.65 + vdiff_i/2} ac 0.5
@@ -25,9 +25,9 @@ xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 
 * the loop is closed at dc by noiseless resistors across the banks, so the output noise is the
 * ota's own input noise up to the loop bandwidth
-.subckt quiet vdd
-iref_i vdd ibias_i dc 10u
-iref_q vdd ibias_q dc 10u
+.subckt quiet vdd iref=10u
+iref_i vdd ibias_i dc {iref}
+iref_q vdd ibias_q dc {iref}
 vcmsrc vcmin 0 dc 0.65 ac 1
 rcm vcmin vcm 50
 rfp_i sump_i outn_i 100k noisy=0

@@ -299,3 +299,13 @@ test or run named beside it. The state column gives what the runs named there pr
        model's image-rejection statistics.
      - image_rejection and image_rejection_stretch rows (10 samples)
      - 52.8 to 65.6 dB over seeds 1 to 10 at tt (trim bench); the 40-seed record was not repeated
+
+   * - D16
+     - The ota testbench and the model's OTA fixture fed each OTA an ideal 10 uA, while the
+       bias cell gives 6.84 uA at slow_cold, 10.26 uA at tt and 15.6 uA at fast_hot. The
+       model's cutoff then missed the transistors' by 2.4 to 2.7 % at fast_hot.
+     - serious
+     - The model bench measures the bias current and runs the OTA fixture and the bank at
+       it. The ota testbench keeps 10 uA, so its own rows judge the OTA at that reference.
+     - model_agreement row; ota_gain and ota_noise (own rows, pending)
+     - model_agreement 0.12 to 0.76 % over the corners (model bench); the ota rows are not rerun at the bias cell's current

@@ -18,6 +18,7 @@ class Parameters:
     corner: str
     temperature_c: float
     vdd: float
+    bias_current_a: float
     r_unit: float
     r_unit_sigma: float
     r_in: float
@@ -51,7 +52,7 @@ class Parameters:
                    self.ota_flicker_corner_hz)
 
 
-POSITIVE = {"r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
+POSITIVE = {"bias_current_a", "r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
             "ota_noise_white"}
 NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz"}
 

@@ -15,7 +15,7 @@ C = 3.183e-12
 
 
 def nominal(**changes):
-    values = dict(corner="tt", temperature_c=27.0, vdd=1.2, r_unit=5e3, r_unit_sigma=10.0, r_in=1902.0,
+    values = dict(corner="tt", temperature_c=27.0, vdd=1.2, bias_current_a=10e-6, r_unit=5e3, r_unit_sigma=10.0, r_in=1902.0,
                   r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((58 + code) * 35.4e-15 for code in range(64)),
                   r_switch=1e-6, comparator_offset_v=0.0, ota_a0=1e7,
                   ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_noise_white=8e-9,

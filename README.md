@@ -49,7 +49,7 @@ planted faults were caught.
 | stability_differential | ≥ 60 deg | 78.8 to 114.5 | 73.7 to 99.5 | 68.0 to 112.3 |  | stability | met |
 | stability_common_mode | ≥ 45 deg | 58.9 to 63.4 | 64.0 to 67.9 | 54.7 to 59.9 |  | stability | met |
 | startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met |
-| model_agreement | ≤ 2 % | 0.29 to 0.49 | 0.15 to 0.41 | 2.37 to 2.67 |  | model | missed at fast_hot, pending |
+| model_agreement | ≤ 2 % | 0.15 to 0.36 | 0.12 to 0.15 | 0.45 to 0.76 |  | model | met |
 | logic_bench | 0 failures | 0 |  |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  |  | logic | met |
 | logic_slack | ≥ 0 ns | 0.121 to 4.85 |  |  |  | flow | met |
@@ -68,7 +68,9 @@ slow and fast Liberty corners with a 5 % derate. The same run printed the calibr
 at tt, 3 at slow_cold, 31 at fast_hot) and the power at the other corners (6.35 mW at
 slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The model bench's own figures
 (its predicted code, noise and image-rejection yield, and its cutoff budget) are in the
-datasheet. The drawn core measures 127,111 um² and carries 13.3 pF of wiring capacitance (the
+command log of each of its runs; its OTA and bank are measured at the bias cell's current of each
+corner (6.84, 10.26 and 15.6 uA at slow_cold, tt and fast_hot), while the ota testbench feeds
+an ideal 10 uA. The drawn core measures 127,111 um² and carries 13.3 pF of wiring capacitance (the
 CI run of signoff/integrator_iq.toml for the layout as drawn now).
 
 Outside CI, the crossed corners and 40 mismatch samples ran on the extracted core before Rin
