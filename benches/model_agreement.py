@@ -259,6 +259,11 @@ def main():
     values.update(ota(decks, work, current))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
+    print(f"bias_current_ua = {current * 1e6:.6g}")
+    print(f"ota_gbw_mhz = {values['ota_gbw_hz'] / 1e6:.6g}")
+    for code in (7, 15, 31, 47):
+        step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]
+        print(f"bank step from code {code} to {code + 1}: {step:.2f} units")
 
     # the model, read back from the file it runs on
     parameters = load(work / "parameters.json")

@@ -16,9 +16,9 @@ def bank_capacitance(code, unit_c, fixed_units=FIXED_UNITS):
     return (fixed_units + code) * unit_c
 
 
-def ramp(v_ref, period, r, c, error=0.0):
-    """Differential ramp after one period: V_ref * T / (3R * C), less the OTA's fractional error."""
-    return v_ref * period / (3 * r * c) * (1 - error)
+def ramp(v_ref, period, r, c):
+    """Differential ramp of an ideal integrator after one period: V_ref * T / (3R * C)."""
+    return v_ref * period / (3 * r * c)
 
 
 def search(decide, bits=BITS):
@@ -34,10 +34,10 @@ def search(decide, bits=BITS):
     return code, trials
 
 
-def found_code(r, unit_c, period=1 / CLOCK_HZ, k=THRESHOLD_RATIO, offset=0.0, v_ref=V_REF, error=0.0,
+def found_code(r, unit_c, period=1 / CLOCK_HZ, k=THRESHOLD_RATIO, offset=0.0, v_ref=V_REF,
                fixed_units=FIXED_UNITS):
     """The code that the search ends on: the largest whose ramp exceeds k * V_ref plus the offset."""
     def decide(code):
-        return ramp(v_ref, period, r, bank_capacitance(code, unit_c, fixed_units), error) > k * v_ref + offset
+        return ramp(v_ref, period, r, bank_capacitance(code, unit_c, fixed_units)) > k * v_ref + offset
 
     return search(decide)[0]

@@ -31,7 +31,7 @@ def fit(freq, response, low=1e3, high=10e6):
     """A0 at `low`, then GBW and the second pole from 1/A at `high`.
 
     For the two-pole OTA, 1/A(jw) is close to 1/A0 + jw/wu - w^2/(wu p2), so the imaginary part
-    gives wu and the real part's fall below 1/A0 gives p2. A real part above 1/A0 is a phase lead
+    gives wu and the real part's fall below 1/A0 gives p2. A real part above 1/A0 is a phase advance
     (the nulling resistor's zero ahead of the second pole), and the second pole is then taken as
     out of the band.
     """

@@ -6,21 +6,24 @@ Over seeds 1 to 10 at tt the extracted core gave 48.7 to 61.1 dB at 1.75 MHz, an
 
 ## Sizing from the model
 
-The model's image-rejection statistics (10,000 draws of R and C mismatch at the tt parameters of the model bench, code 15) put the 50 dB yield at 0.834 with every resistor at the unit's 2 x 38.4 um and Rin at 2 x 14.45 um. Taking one element's mismatch away at a time showed where it comes from:
+The model's image-rejection statistics (10,000 draws of R and C mismatch at code 15) show where the gain error comes from. The table takes the parameters.json that the model bench wrote at tt in the whole sign-off run of signoff/illtrim.toml, and runs `model.illtrim.image_rejection` on it, once with every sigma as measured and once with Rin and Rf scaled back to the unit's area (sigma doubled), then with one element's mismatch taken away at a time.
 
-| element without mismatch | yield at 50 dB |
+| case | yield at 50 dB |
 |---|---|
-| none | 0.834 |
-| Rin | 0.933 |
-| Rf | 0.870 |
-| R2 of Tow-Thomas A | 0.870 |
-| the crossed R back to A | 0.879 |
-| RQ, R3 or any bank | 0.834 |
+| Rin and Rf at the unit's area | 0.848 |
+| the same, Rin without mismatch | 0.941 |
+| the same, Rf without mismatch | 0.881 |
+| the same, R2 of Tow-Thomas A without mismatch | 0.889 |
+| the same, the crossed R back to A without mismatch | 0.895 |
+| the same, RQ, R3 or a bank without mismatch | 0.849 |
+| Rin and Rf at four times the unit's area (as drawn) | 0.942 |
+| Rin and Rf at nine times | 0.961 |
+| as drawn, with every other resistor at four times | 0.996 |
 
-The banks hardly count, because a bank of 70 or more units averages its units' mismatch. Rin and Rf set each channel's passband gain, and with four times their area (sigma halved) the yield rises to 0.938; nine times gives 0.959 and every resistor at four times gives 0.994.
+The banks hardly count, because a bank of 70 or more units averages its units' mismatch. Rin and Rf set each channel's passband gain, so they were the ones enlarged.
 
 ## Change
 
 Rin is now 4 x 28.9 um and Rf 4 x 76.8 um, four times the area at the same resistance. Seeds 1 to 10 at tt (`signoff sim signoff/illtrim.toml trim --corner tt --samples 10`, extracted core) then gave 52.8 to 65.6 dB, so the stretch row is met on the sign-off samples. The passband gain moved from 8.02 to 8.04 to 8.10 dB and the cutoff stayed at 10.00 to 10.07 MHz. The 40-seed record was not repeated after the change.
 
-The model's figures leave out OTA mismatch and the coupling between the channels, which the transistor runs include, so its yield is an upper bound: at 0.834 it foresaw 33 of 40 samples at 50 dB where the extracted core gave 29.
+The model's figures leave out OTA mismatch and the coupling between the channels, which the transistor runs include, so its yield is an upper bound: at the unit's area it foresaw about 34 of 40 samples at 50 dB where the extracted core gave 29.

@@ -43,6 +43,6 @@ A fifth direction, a cross-coupled PMOS pair in the first-stage load that cancel
 
 ## Passband gain
 
-The lossy stage's input resistor was sized for the first OTA's 47 dB. With the gain above, it is 1902 ohm (w = 2 um, l = 14.45 um), R/2.56 with the 50 ohm source. The trim testbench gave gain_db of 8.018 dB at tt, 8.017 dB at slow_cold and 7.985 dB at fast_hot (`signoff sim signoff/illtrim.toml trim`, schematic, no mismatch samples). With the earlier 1844 ohm it gave 8.278 dB at tt and 8.244 dB at fast_hot on this OTA. Rin and Rf later took four times the area at the same length-to-width ratio (note on image rejection against the 50 dB stretch row), which put Rin at 1.89 kohm and the gain at 8.07 dB at tt.
+The lossy stage's input resistor was sized for the first OTA's 47 dB. With the gain above, it is 1902 ohm (w = 2 um, l = 14.45 um), R/2.56 with the 50 ohm source. The trim testbench gave gain_db of 8.018 dB at tt, 8.017 dB at slow_cold and 7.985 dB at fast_hot (`signoff sim signoff/illtrim.toml trim`, schematic, no mismatch samples). With the earlier 1844 ohm it gave 8.278 dB at tt and 8.244 dB at fast_hot on this OTA. Rin and Rf later took four times the area at the same length-to-width ratio (note on image rejection against the 50 dB stretch row), which put the gain at 8.07 dB at tt (trim bench, whole sign-off run quoted in README).
 
 A 1.4 pF Miller capacitor was tried after that on the schematic and was not kept. With 1.2 pF the differential margin is 61.9 deg at fast_hot (replica in reset) and the gain-bandwidth 157 to 160 MHz (`signoff run signoff/illtrim.toml`, schematic). Figures above that name 1.4 pF come from that trial.
