@@ -1,6 +1,6 @@
 .subckt bank sum out b0 b1 b2 b3 b4 b5 vdd vss
 
-* fixed part, 58 units
+* fixed part, 48 units
 xcf0 sum out cap_cmim w=4.805u l=4.805u ; 35.4 ff unit, plus plate on the virtual ground
 xcf1 sum out cap_cmim w=4.805u l=4.805u
 xcf2 sum out cap_cmim w=4.805u l=4.805u
@@ -49,16 +49,6 @@ xcf44 sum out cap_cmim w=4.805u l=4.805u
 xcf45 sum out cap_cmim w=4.805u l=4.805u
 xcf46 sum out cap_cmim w=4.805u l=4.805u
 xcf47 sum out cap_cmim w=4.805u l=4.805u
-xcf48 sum out cap_cmim w=4.805u l=4.805u
-xcf49 sum out cap_cmim w=4.805u l=4.805u
-xcf50 sum out cap_cmim w=4.805u l=4.805u
-xcf51 sum out cap_cmim w=4.805u l=4.805u
-xcf52 sum out cap_cmim w=4.805u l=4.805u
-xcf53 sum out cap_cmim w=4.805u l=4.805u
-xcf54 sum out cap_cmim w=4.805u l=4.805u
-xcf55 sum out cap_cmim w=4.805u l=4.805u
-xcf56 sum out cap_cmim w=4.805u l=4.805u
-xcf57 sum out cap_cmim w=4.805u l=4.805u
 
 * bit 0
 xmi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -16,7 +16,7 @@ Floorplan
 From the array outwards, each half contains:
 
 * the spine, a column of Metal4 trunks that carries the half's 16 array nets (sump, sumn,
-  outp, outn and the six switched plates of each bank) and one vss trunk;
+  outp, outn and the six switched plates of each bank) with grounded trunks between them;
 * the circuit block, rows of devices stacked from the top of the array downwards: the CMFB
   bypass capacitors and sense resistors, the CMFB transistors, the OTA's first-stage loads,
   its second stage, input pair, bias and tail, the two output sinks in a row each, the
@@ -37,27 +37,44 @@ climbs to Metal5 at the right end of the channel and crosses to its spine trunk.
 Capacitor array
 ---------------
 
-The 484 units of the pair (four banks of 121 units, cap_cmim of 4.805 um, which the
-generator draws 4.81 um square) form one
-array of 11 columns and 44 rows, surrounded by a ring of dummy units. The pitch is 6.81 um
-across and 8.12 um up. Each unit's top plate leaves upwards on TopMetal1 to a landing on
-Metal5, and its bottom plate has a Metal5 tab beside it, each with a Via4 down to a Metal4
-stub. The stubs run down to the row's tracks on Metal3, which lie under the bottom plates
-and run to the spine of that row's channel.
+The 484 places of the pair (four banks of 121, cap_cmim of 4.805 um, which the generator
+draws 4.81 um square) form one array of 11 columns and 44 rows, surrounded by a ring of
+dummy units. Each bank uses 111 of its places (48 fixed units and 2^k units for bit k) and
+leaves 10 as dummies. The pitch is 6.81 um across and 8.12 um up. Each unit's top plate
+leaves upwards on TopMetal1 to a landing on Metal5, and its bottom plate has a Metal5 tab
+beside it, each with a Via4 down to a Metal4 stub. The stubs run down to the row's tracks on
+Metal3, which lie under the bottom plates and run to the spine of that row's channel.
 
 Rows alternate I, Q, Q, I, so both channels share one centroid at the array's centre.
 Within a channel, cells pair up through the centre (row r with row 43 - r, column c with
-column 10 - c). The two units of each pair belong to the same bank and bit, and bit 0's
-pair is split between bank p and bank n. Pairs are taken from the centre outwards and
-dealt to the banks and bits in proportion to their size, so every bit and the fixed part
-spread from the centre to the edge. Q rows repeat the pattern of their neighbouring I rows,
-so each I unit has its Q counterpart one row away.
+column 10 - c), and the two units of each pair belong to the same bank and bit. Each row
+holds one bank, and the banks alternate from row pair to row pair. The centre row pair holds
+both banks, split about the centre column, with fixed units only and bit 0 of bank p and of
+bank n in the two centre cells. In each bank the pairs are taken from the centre outwards
+and dealt to the bits, the fixed part and the dummies in proportion to their size, so each
+of them spreads from the centre to the edge. Q rows repeat the pattern of their neighbouring
+I rows, so each I unit has its Q counterpart one row away.
+
+An off bit's plates sit on the output, and an on bit's on the summing node. Any coupling
+between the wiring of two plates, or between a plate and the summing node, therefore joins
+the feedback capacitance only while the two differ, and the bits stop adding. The array is
+routed so that no plate's wiring runs beside another's:
+
+* Each row's tracks begin with the bank's output and summing node side by side, since their
+  coupling is a fixed part of the feedback capacitance. A grounded track then parts every
+  two nets, and the plates follow from bit 0 to bit 5.
+* The spine carries each half's two outputs and two summing nodes first, then the twelve
+  plates, with a grounded trunk between every two of them.
+* Grounded tracks run from the spine's outer edge to the far side of the array. They are
+  tied to every grounded spine trunk that they cross and to the grid over the dummy column.
+
+Bit 5's plates take the lowest track, so their stubs are the ones that cross the other
+plates' tracks. With the order reversed the step from code 31 to 32 was about 0.2 LSB
+further from one unit (design notes).
 
 A grounded Metal5 line runs between every two rows of bottom plates, so the plates of the I
 and Q rows are separated by grounded metal where the rows meet, and a column at each outer
-edge of the array joins the lines. Dummies have both plates on this grid. Each row's tracks are ordered as on the
-spine: sump, bank p's plates and outn, a grounded track, then outp, bank n's plates and
-sumn. The inputs of a half and its outputs therefore never run side by side.
+edge of the array joins the lines. Dummies have both plates on this grid.
 
 Devices
 -------

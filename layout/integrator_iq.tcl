@@ -81,6 +81,8 @@ if {[catch {
     set pitch_x 6.81
     set pitch_y 8.12
     set columns 11
+    set fixed_units 48
+    set array_track_pitch 0.6
     set rows 44
 
     drc off
@@ -155,54 +157,81 @@ if {[catch {
     }
 
     # capacitor array
-    # rows alternate i q q i, so both channels share one centroid. A channel's cells pair up
-    # through the array centre, and both cells of a pair go to one bit of one bank.
+    # rows alternate i q q i, so both channels share one centroid, and each q row repeats the
+    # assignment of its i neighbour. A channel's cells pair up through the array centre, and
+    # both cells of a pair go to one bit of one bank.
     set unit [device cap_cmim w $unit_w l $unit_w]
     set row_channel {}
+    set i_rows {}
+    set q_rows {}
     for {set r 0} {$r < $rows} {incr r} {
-        lappend row_channel [expr {($r % 4 == 0 || $r % 4 == 3) ? "i" : "q"}]
+        set ch [expr {($r % 4 == 0 || $r % 4 == 3) ? "i" : "q"}]
+        lappend row_channel $ch
+        lappend ${ch}_rows $r
     }
 
-    set pairs {}
+    # Each row carries one bank, so an off plate's track lies between grounded tracks among its
+    # own bank's nets. Rows alternate between the banks in mirrored pairs. The centre pair holds
+    # both banks, split about the centre column, with fixed units only and bit 0 in the middle.
     set centre_r [expr {($rows - 1) / 2.0}]
     set centre_c [expr {($columns - 1) / 2.0}]
-    for {set r 0} {$r < $rows / 2} {incr r} {
-        if {[lindex $row_channel $r] ne "i"} continue
+    set middle_j [expr {[llength $i_rows] / 2 - 1}]
+    set middle_c [expr {($columns - 1) / 2}]
+    set pairs(p) {}
+    set pairs(n) {}
+    for {set j 0} {$j <= $middle_j} {incr j} {
+        set r [lindex $i_rows $j]
         for {set c 0} {$c < $columns} {incr c} {
-            set d [expr {hypot(($r - $centre_r) * $pitch_y, ($c - $centre_c) * $pitch_x)}]
-            lappend pairs [list $d $r $c]
-        }
-    }
-    set pairs [lsort -real -index 0 $pairs]
-
-    # bit 0 takes the pair nearest the centre, split between the banks. The other bits and the
-    # fixed part are dealt out in proportion, so each spreads from the centre to the edge.
-    set quota {}
-    foreach bank {p n} {
-        foreach {category count} {1 1 2 2 3 4 4 8 5 16 f 29} {
-            lappend quota [list $bank $category $count]
-        }
-    }
-    set assignment [dict create]
-    set first [lindex $pairs 0]
-    dict set assignment [lindex $first 1],[lindex $first 2] {p 0 n 0}
-    set given [lrepeat [llength $quota] 0]
-    set step 0
-    foreach pair [lrange $pairs 1 end] {
-        incr step
-        set best -1
-        set best_lag -1e9
-        for {set k 0} {$k < [llength $quota]} {incr k} {
-            set count [lindex $quota $k 2]
-            set lag [expr {$count * $step / 120.0 - [lindex $given $k]}]
-            if {[lindex $given $k] < $count && $lag > $best_lag + 1e-9} {
-                set best $k
-                set best_lag $lag
+            if {$j < $middle_j} {
+                set bank [expr {$j % 2 == 0 ? "p" : "n"}]
+            } elseif {$c == $middle_c} {
+                continue
+            } else {
+                set bank [expr {$c < $middle_c ? "p" : "n"}]
             }
+            set d [expr {hypot(($r - $centre_r) * $pitch_y, ($c - $centre_c) * $pitch_x)}]
+            lappend pairs($bank) [list $d $r $c [expr {$j == $middle_j}]]
         }
-        lset given $best [expr {[lindex $given $best] + 1}]
-        set q [lindex $quota $best]
-        dict set assignment [lindex $pair 1],[lindex $pair 2] [list [lindex $q 0] [lindex $q 1] [lindex $q 0] [lindex $q 1]]
+    }
+
+    # bit 0 takes the centre pair, split between the banks. In each bank the other bits, the
+    # fixed part and the dummies that trim it are dealt out in proportion, so each spreads from
+    # the centre to the edge.
+    set assignment [dict create]
+    dict set assignment [lindex $i_rows $middle_j],$middle_c {p 0 n 0}
+    foreach bank {p n} {
+        set centre_pairs {}
+        set outer_pairs {}
+        foreach pair [lsort -real -index 0 $pairs($bank)] {
+            if {[lindex $pair 3]} { lappend centre_pairs $pair } else { lappend outer_pairs $pair }
+        }
+        foreach pair $centre_pairs {
+            dict set assignment [lindex $pair 1],[lindex $pair 2] [list $bank f $bank f]
+        }
+        set fixed_left [expr {$fixed_units / 2 - [llength $centre_pairs]}]
+        set dummies [expr {[llength $outer_pairs] - 31 - $fixed_left}]
+        if {$fixed_left < 0 || $dummies < 0} { error "$fixed_units fixed units do not fit bank $bank" }
+        set quota [list 1 1 2 2 3 4 4 8 5 16 f $fixed_left d $dummies]
+        set categories [dict keys $quota]
+        set given [lrepeat [llength $categories] 0]
+        set total [llength $outer_pairs]
+        set step 0
+        foreach pair $outer_pairs {
+            incr step
+            set best -1
+            set best_lag -1e9
+            for {set k 0} {$k < [llength $categories]} {incr k} {
+                set count [dict get $quota [lindex $categories $k]]
+                set lag [expr {$count * $step / double($total) - [lindex $given $k]}]
+                if {[lindex $given $k] < $count && $lag > $best_lag + 1e-9} {
+                    set best $k
+                    set best_lag $lag
+                }
+            }
+            lset given $best [expr {[lindex $given $best] + 1}]
+            set category [lindex $categories $best]
+            dict set assignment [lindex $pair 1],[lindex $pair 2] [list $bank $category $bank $category]
+        }
     }
 
     # net of each active cell: {top bottom}, names local to a half
@@ -213,11 +242,7 @@ if {[catch {
         return [list ${bank}plate$category $out]
     }
 
-    set i_rows {}
-    set q_rows {}
-    for {set r 0} {$r < $rows} {incr r} {
-        if {[lindex $row_channel $r] eq "i"} { lappend i_rows $r } else { lappend q_rows $r }
-    }
+    # dummies inside the array have both plates on the grid, as those of the ring
     set cell_net [dict create]
     dict for {key value} $assignment {
         lassign [split $key ,] r c
@@ -226,8 +251,14 @@ if {[catch {
         set cm [expr {$columns - 1 - $c}]
         lassign $value bank_a category_a bank_b category_b
         foreach {rows_list ch} [list $i_rows i $q_rows q] {
-            dict set cell_net [lindex $rows_list $j],$c [list $ch {*}[cell_nets $bank_a $category_a]]
-            dict set cell_net [lindex $rows_list $jm],$cm [list $ch {*}[cell_nets $bank_b $category_b]]
+            foreach row [list [lindex $rows_list $j] [lindex $rows_list $jm]] column [list $c $cm] \
+                    bank [list $bank_a $bank_b] category [list $category_a $category_b] {
+                if {$category eq "d"} {
+                    dict set cell_net $row,$column [list $ch dummy dummy]
+                } else {
+                    dict set cell_net $row,$column [list $ch {*}[cell_nets $bank $category]]
+                }
+            }
         }
     }
 
@@ -247,7 +278,9 @@ if {[catch {
             place $unit $x $y
             rect m6 [expr {$x - 0.82}] [expr {$y + 2.0}] [expr {$x + 0.82}] [expr {$y + 4.27}]
             rect v5 [expr {$x - 0.31}] [expr {$y + 3.33}] [expr {$x + 0.31}] [expr {$y + 3.95}]
-            if {$r < 0 || $r >= $rows || $c < 0 || $c >= $columns} {
+            set dummy [expr {$r < 0 || $r >= $rows || $c < 0 || $c >= $columns}]
+            if {!$dummy} { set dummy [expr {[lindex [dict get $cell_net $r,$c] 1] eq "dummy"}] }
+            if {$dummy} {
                 # dummies tie both plates to the grid
                 rect m5 [expr {$x - 0.31}] [expr {$y + 3.33}] [expr {$x + 1.10}] [expr {$y + 4.40}]
                 rect m5 [expr {$x + 1.90}] [expr {$y + 2.90}] [expr {$x + 2.90}] [expr {$y + 4.40}]
@@ -272,17 +305,30 @@ if {[catch {
     }
 
     # spine: one m4 trunk for each array net, left of the array for i, mirrored for q
-    # the two banks' nets sit on either side of a vss trunk, so the inputs and the outputs of a
-    # half never run side by side
-    set spine_nets {sump pplate0 pplate1 pplate2 pplate3 pplate4 pplate5 outn vss
-        outp nplate5 nplate4 nplate3 nplate2 nplate1 nplate0 sumn}
+    # Each bank's output and summing node come first, side by side, since their coupling is
+    # fixed feedback capacitance. A grounded trunk parts every other two, so a plate track
+    # crosses its bank's output and summing node alike and faces no other plate.
+    set spine_signals {sump outn outp sumn pplate0 pplate1 pplate2 pplate3 pplate4 pplate5
+        nplate5 nplate4 nplate3 nplate2 nplate1 nplate0}
+    set spine_nets {}
+    set shields {}
+    foreach net $spine_signals {
+        if {$net ni {outn sumn}} {
+            set shield [expr {$net eq "outp" ? "vss" : "shield[llength $shields]"}]
+            lappend shields $shield
+            lappend spine_nets $shield
+        }
+        lappend spine_nets $net
+    }
+    lappend shields shield[llength $shields]
+    lappend spine_nets [lindex $shields end]
     set spine_x [dict create]
     set k 0
     foreach net $spine_nets {
-        dict set spine_x $net [expr {$array_left - 1.8 - 1.0 * $k}]
+        dict set spine_x $net [expr {$array_left - 1.8 - 0.7 * $k}]
         incr k
     }
-    set spine_left [expr {[dict get $spine_x sumn] - 0.15}]
+    set spine_left [expr {[dict get $spine_x [lindex $shields end]] - 0.15}]
     set spans(i) [dict create]
     set spans(q) [dict create]
 
@@ -304,38 +350,45 @@ if {[catch {
         set stubs [dict create]
         for {set c 0} {$c < $columns} {incr c} {
             lassign [dict get $cell_net $r,$c] cch top bottom
+            if {$top eq "dummy"} continue
             set x [unit_x $c]
             dict lappend stubs $bottom [expr {$x + 2.40}]
             dict lappend stubs $top [expr {$x + 0.82}]
         }
-        # track order as on the spine, with a grounded track between the banks
+        # Outputs first, each beside its summing node, whose coupling is fixed feedback
+        # capacitance. A grounded track then parts every two nets.
         set order {}
-        foreach net $spine_nets {
-            if {$net eq "vss"} {
-                lappend order vss
-            } elseif {[dict exists $stubs $net]} {
-                lappend order $net
+        foreach net {outn sump outp sumn} partner {sump outn sumn outp} {
+            if {![dict exists $stubs $net]} continue
+            if {[llength $order] && [lindex $order end] ne $partner} { lappend order shield }
+            lappend order $net
+        }
+        foreach k {0 1 2 3 4 5} {
+            foreach net [list pplate$k nplate$k] {
+                if {[dict exists $stubs $net]} { lappend order shield $net }
             }
         }
-        if {[llength $order] > 16} { error "row $r needs [llength $order] tracks" }
+        if {[llength $order] > 12} { error "row $r needs [llength $order] tracks" }
         set t 0
+        set lowest_shield {}
         foreach net $order {
-            set ty [expr {$y + 2.90 - 0.42 * $t}]
-            set trunk [expr {$side * [dict get $spine_x $net]}]
-            set far $trunk
-            if {$net eq "vss"} {
-                # shield track, tied to the grid over the dummy column and run to the far end
-                set xs [expr {$side * ([unit_x -1] + 1.5)}]
-                vwire m4 $xs [expr {$ty - 0.15}] [expr {$y + 4.70}] 0.28
-                via v3 $xs $ty
-                via v4 $xs [expr {$y + 4.54}]
+            set ty [expr {$y + 2.90 - $array_track_pitch * $t}]
+            incr t
+            if {$net eq "shield"} {
+                # grounded on every spine shield it crosses and on the grid over the dummy column
+                set near [expr {$side * $spine_left}]
                 set far [expr {$side * [unit_x $columns]}]
-                hwire m3 [expr {$trunk - $side * 0.15}] $far $ty 0.2
-                via v3 $trunk $ty
-                span $ch $net $ty
-                incr t
+                hwire m3 $near $far $ty 0.2
+                foreach shield $shields {
+                    via v3 [expr {$side * [dict get $spine_x $shield]}] $ty
+                    span $ch $shield $ty
+                }
+                via v3 [expr {$side * ([unit_x -1] + 1.5)}] $ty
+                set lowest_shield $ty
                 continue
             }
+            set trunk [expr {$side * [dict get $spine_x $net]}]
+            set far $trunk
             foreach xs [dict get $stubs $net] {
                 vwire m4 $xs [expr {$y + 3.84}] [expr {$ty - 0.15}] 0.28
                 via v3 $xs $ty
@@ -344,7 +397,11 @@ if {[catch {
             hwire m3 [expr {$trunk - $side * 0.15}] [expr {$far + $side * 0.15}] $ty 0.2
             via v3 $trunk $ty
             span $ch $net $ty
-            incr t
+        }
+        if {$lowest_shield ne ""} {
+            set xs [expr {$side * ([unit_x -1] + 1.5)}]
+            vwire m4 $xs [expr {$lowest_shield - 0.15}] [expr {$y + 4.70}] 0.28
+            via v4 $xs [expr {$y + 4.54}]
         }
     }
 
@@ -768,9 +825,10 @@ if {[catch {
             via v3 [expr {$side * $xt}] $ty
             span $half lane:$net $ty
             if {$net eq "vss"} {
-                set xs [expr {$side * [dict get $spine_x vss]}]
-                via v3 $xs $ty
-                span $half vss $ty
+                foreach shield $shields {
+                    via v3 [expr {$side * [dict get $spine_x $shield]}] $ty
+                    span $half $shield $ty
+                }
             }
         }
         set global_y($net) $ty
