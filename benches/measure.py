@@ -253,6 +253,65 @@ def phase_margin_deg(freq, loop_gain):
     return 180 + crossing_phase, 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
 
 
+# capacitor bank
+
+def read_bank(path, codes=64):
+    """Capacitance of each bank at every code, from lines 'code C1 C2 ...' under a header
+    'code NAME1 NAME2 ...'. Codes must run from 0 in order, every value finite and positive."""
+    try:
+        lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not lines or lines[0][0] != "code" or len(lines[0]) < 2:
+        raise MeasureError(f"{path}: no header 'code' and bank names")
+    names = lines[0][1:]
+    rows = lines[1:]
+    if len(rows) != codes:
+        raise MeasureError(f"{path}: expected {codes} codes, found {len(rows)}")
+    values = np.empty((codes, len(names)))
+    for code, row in enumerate(rows):
+        if len(row) != len(names) + 1 or row[0] != str(code):
+            raise MeasureError(f"{path}: line of code {code} reads {' '.join(row)!r}")
+        try:
+            values[code] = [float(field) for field in row[1:]]
+        except ValueError as error:
+            raise MeasureError(f"{path}: code {code}: {error}") from error
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"{path}: a capacitance is not finite or not positive")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def _bank(capacitance):
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.ndim != 1 or capacitance.size < 2 or not np.all(np.isfinite(capacitance)):
+        raise MeasureError("bank: need two or more finite capacitances, one a code")
+    unit = (capacitance[-1] - capacitance[0]) / (capacitance.size - 1)
+    if not unit > 0:
+        raise MeasureError("bank: the last code's capacitance is not above the first's")
+    return capacitance, unit
+
+
+def bank_steps(capacitance):
+    """Steps between adjacent codes, in units of the mean step from the first code to the last."""
+    capacitance, unit = _bank(capacitance)
+    return np.diff(capacitance) / unit
+
+
+def bank_dnl_lsb(capacitance):
+    return float(np.max(np.abs(bank_steps(capacitance) - 1)))
+
+
+def bank_inl_lsb(capacitance):
+    """Largest distance from the line through the first and last codes, in units."""
+    capacitance, unit = _bank(capacitance)
+    line = capacitance[0] + unit * np.arange(capacitance.size)
+    return float(np.max(np.abs(capacitance - line)) / unit)
+
+
+def bank_falls(capacitance):
+    return int(np.count_nonzero(bank_steps(capacitance) < 0))
+
+
 # printed figures
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")

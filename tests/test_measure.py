@@ -409,3 +409,141 @@ def test_share_at_least_counts_the_limit_itself():
     assert measure.share_at_least([52.0, 45.0, 40.0, 39.9], 50) == pytest.approx(0.25)
     with pytest.raises(MeasureError):
         measure.share_at_least([], 40)
+
+
+# capacitor bank
+
+def carry_bank(extra):
+    """A binary bank of unit steps whose codes from 32 up carry `extra` units more."""
+    return [100 + code + (extra if code >= 32 else 0) for code in range(64)]
+
+
+def test_ideal_bank_has_no_error():
+    ideal = [100 + code for code in range(64)]
+    assert measure.bank_dnl_lsb(ideal) == 0
+    assert measure.bank_inl_lsb(ideal) == 0
+    assert measure.bank_falls(ideal) == 0
+
+
+def test_bank_with_a_wide_carry():
+    # 63 units more from code 32 make the mean step two: the carry is 32 units, every other half a unit
+    bank = carry_bank(63)
+    assert measure.bank_steps(bank)[31] == pytest.approx(32)
+    assert measure.bank_dnl_lsb(bank) == pytest.approx(31)
+    assert measure.bank_inl_lsb(bank) == pytest.approx(15.5)
+    assert measure.bank_falls(bank) == 0
+
+
+def test_bank_with_a_falling_step():
+    bank = [100 + code for code in range(64)]
+    bank[47], bank[48] = bank[48], bank[47]
+    assert measure.bank_falls(bank) == 1
+    assert measure.bank_dnl_lsb(bank) == pytest.approx(2)
+    assert measure.bank_inl_lsb(bank) == pytest.approx(1)
+
+
+def shifted_bank(shifts):
+    """Unit steps, with each step given in `shifts` (step index to units) widened or narrowed."""
+    bank = [100.0 + code for code in range(64)]
+    for step, shift in shifts.items():
+        for code in range(step + 1, 64):
+            bank[code] += shift
+    return bank
+
+
+def test_bank_takes_the_worst_step_in_both_orders():
+    # the shifts add to zero, so the unit stays one
+    wide_first = shifted_bank({10: 0.3, 40: -0.7, 50: 0.4})
+    narrow_first = shifted_bank({10: -0.7, 40: 0.3, 50: 0.4})
+    assert measure.bank_dnl_lsb(wide_first) == pytest.approx(0.7)
+    assert measure.bank_dnl_lsb(narrow_first) == pytest.approx(0.7)
+    assert measure.bank_inl_lsb(wide_first) == pytest.approx(0.4)
+    assert measure.bank_inl_lsb(narrow_first) == pytest.approx(0.7)
+
+
+def test_bank_inl_takes_either_side_in_both_orders():
+    bump_first = [100 + code for code in range(64)]
+    bump_first[20] += 0.4
+    bump_first[50] -= 0.9
+    dip_first = [100 + code for code in range(64)]
+    dip_first[20] -= 0.9
+    dip_first[50] += 0.4
+    assert measure.bank_inl_lsb(bump_first) == pytest.approx(0.9)
+    assert measure.bank_inl_lsb(dip_first) == pytest.approx(0.9)
+
+
+def test_bank_counts_every_fall():
+    bank = [100 + code for code in range(64)]
+    bank[10] = 108.5
+    bank[40] = 138
+    assert measure.bank_falls(bank) == 2
+
+
+def test_bank_fails_on_garbled_values():
+    with pytest.raises(MeasureError):
+        measure.bank_dnl_lsb([100.0])
+    with pytest.raises(MeasureError):
+        measure.bank_inl_lsb([100.0, np.nan, 102.0])
+    with pytest.raises(MeasureError):
+        measure.bank_falls([102.0, 101.0, 100.0])
+
+
+def test_read_bank_of_a_case_file():
+    banks = measure.read_bank(CASES / "bank.txt")
+    assert list(banks) == ["sump_outn", "sumn_outp"]
+    assert banks["sump_outn"][1] == pytest.approx(2.436e-12)
+    assert measure.bank_dnl_lsb(banks["sump_outn"]) == pytest.approx(0, abs=1e-6)
+    assert measure.bank_falls(banks["sumn_outp"]) == 1
+    assert measure.bank_dnl_lsb(banks["sumn_outp"]) == pytest.approx(2)
+
+
+def garble(tmp_path, change):
+    lines = (CASES / "bank.txt").read_text().splitlines()
+    path = tmp_path / "bank.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_read_bank_fails_on_a_garbled_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_bank(CASES / "bank_garbled.txt")
+    with pytest.raises(MeasureError):
+        measure.read_bank(CASES / "no_such_bank.txt")
+    changes = [
+        lambda lines: lines[:-1],
+        lambda lines: lines[1:],
+        lambda lines: lines[:10] + [lines[11], lines[10]] + lines[12:],
+        lambda lines: lines[:5] + ["4 nan 2.644E-12"] + lines[6:],
+        lambda lines: lines[:5] + ["4 -2.544E-12 2.644E-12"] + lines[6:],
+        lambda lines: lines[:5] + ["4 2.544E-12,0 2.644E-12"] + lines[6:],
+        lambda lines: lines[:5] + ["4 2.544E-12"] + lines[6:],
+        lambda lines: [],
+    ]
+    for change in changes:
+        with pytest.raises(MeasureError):
+            measure.read_bank(garble(tmp_path, change))
+
+
+def test_bank_post_prints_each_bank(tmp_path, monkeypatch, capsys):
+    import bank_post
+
+    (tmp_path / "bank.txt").write_text((CASES / "bank.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_post.main() == 0
+    (tmp_path / "post.log").write_text(capsys.readouterr().out)
+    figures = measure.read_figures(tmp_path / "post.log")
+    assert figures["bank_dnl_lsb"] == [pytest.approx(0, abs=1e-4), pytest.approx(2)]
+    assert figures["bank_inl_lsb"] == [pytest.approx(0, abs=1e-4), pytest.approx(1)]
+    assert figures["bank_falls"] == [0, 1]
+
+
+def test_bank_post_fails_without_a_figure(tmp_path, monkeypatch, capsys):
+    import bank_post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_post.main() == 1
+    (tmp_path / "bank.txt").write_text((CASES / "bank_garbled.txt").read_text())
+    assert bank_post.main() == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "not made" in captured.err
