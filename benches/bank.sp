@@ -1,0 +1,69 @@
+illtrim feedback capacitance of the i half's two banks at every code
+.include $ROOT/cells/integrator_iq.sp
+.include $ROOT/benches/loads.sp
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.65
+
+* bias cell, its spare outputs on diode loads
+xbias vdd 0 ibias_i ibias_q ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
+xl2 ib2 0 bias_load
+xl3 ib3 0 bias_load
+xl4 ib4 0 bias_load
+xl5 ib5 0 bias_load
+xl6 ib6 0 bias_load
+xl7 ib7 0 bias_load
+xl8 ib8 0 bias_load
+xl9 ib9 0 bias_load
+
+* code bits, set to 0 or 1 by the loop and scaled to the supply
+vl0 l0 0 0
+vl1 l1 0 0
+vl2 l2 0 0
+vl3 l3 0 0
+vl4 l4 0 0
+vl5 l5 0 0
+eb0 b0 0 l0 0 {vdd}
+eb1 b1 0 l1 0 {vdd}
+eb2 b2 0 l2 0 {vdd}
+eb3 b3 0 l3 0 {vdd}
+eb4 b4 0 l4 0 {vdd}
+eb5 b5 0 l5 0 {vdd}
+
+* i outputs driven in antiphase, the ota's drive pins joined to them as the level above joins
+* them. Each summing node's current is then its own bank's, less its coupling to the other output,
+* as in the filter.
+vop outp_i 0 dc 0.65 ac 1
+von outn_i 0 dc 0.65 ac 1 180
+vsp sump_i 0 0.65
+vsn sumn_i 0 0.65
+
+* q half held
+vqop outp_q 0 0.65
+vqon outn_q 0 0.65
+vqsp sump_q 0 0.65
+vqsn sumn_q 0 0.65
+
+xcore vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
++ sump_q sumn_q outp_q outn_q outp_q outn_q 0 b0 b1 b2 b3 b4 b5 integrator_iq
+
+.control
+set num_threads=1
+save i(vsp) i(vsn)
+echo "code sump_outn sumn_outp" > bank.txt
+let code = 0
+while code < 64
+  foreach bit 0 1 2 3 4 5
+    let level = floor(code/2^$bit) - 2*floor(code/2^($bit + 1))
+    alter vl$bit dc = $&level
+  end
+  ac lin 1 1e6 1e6
+  * farads, with the sign of the current that outn's antiphase drive gives the sump bank
+  let sump_outn = -imag(i(vsp))/(2*pi*real(frequency))
+  let sumn_outp = imag(i(vsn))/(2*pi*real(frequency))
+  echo "$&code $&sump_outn $&sumn_outp" >> bank.txt
+  destroy
+  let code = code + 1
+end
+.endc
+.end
