@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, f3db, read_table
+from measure import MeasureError, f3db, read_bank, read_table
 from trim import BenchError, calibrate, response, run, start
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -21,7 +21,6 @@ from model.parameters import ParameterError, Parameters, load, save  # noqa: E40
 
 MISMATCH_COPIES = 200
 CODES = 64
-BANK_FREQUENCY = 1e6
 NOISE_FREQUENCIES = (100e3, 1e6)
 
 
@@ -157,50 +156,12 @@ echo "bias_current $&current"
     return float(found[0])
 
 
-def bank(decks, work, vdd, current):
-    """Feedback capacitance of the drawn bank between an output and its summing node at every code,
-    on the I half with every Q node held.
-
-    The outputs are driven and the summing nodes held, so the summing nodes' current is the bank's.
-    Every code is measured, because plates of bits that are off face those that are on, and the
-    bits' weights do not add. The Q half is held because its plates couple into the I half's.
-    """
-    steps = []
-    for code in range(CODES):
-        for bit in range(6):
-            steps.append(f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}")
-        steps.append(f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}")
-        steps.append("let current = imag(i(vsp))")
-        steps.append(f'echo "bank {code} $&current"')
-    deck = f"""model bank capacitance
-{decks.header}
-vdd vdd 0 {vdd}
-vvcm vcm 0 0.65
-iref_i vdd ibias_i dc {current:.6g}
-iref_q vdd ibias_q dc {current:.6g}
-{chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(6))}
-vsp sump 0 0.65
-vsn sumn 0 0.65
-vop outp 0 dc 0.65 ac 0.5
-von outn 0 dc 0.65 ac 0.5 180
-vqp sumpq 0 0.65
-vqn sumnq 0 0.65
-vqop outpq 0 0.65
-vqon outnq 0 0.65
-xbank vdd 0 ibias_i ibias_q vcm sump sumn outp outn outp outn sumpq sumnq outpq outnq outpq outnq
-+ 0 b0 b1 b2 b3 b4 b5 integrator_iq
-.control
-set num_threads=1
-{chr(10).join(steps)}
-.endc
-.end
-"""
-    text = run(work, "bank", deck)
-    rows = re.findall(r"^bank (\d+) (\S+)\s*$", text, re.MULTILINE)
-    if [int(code) for code, _ in rows] != list(range(CODES)):
-        raise BenchError(f"bank: expected one line for each of {CODES} codes, found {len(rows)}")
-    # sump faces outn, so the current is the bank's capacitance times the differential drive's half
-    return [abs(float(current)) / (2 * math.pi * BANK_FREQUENCY * 0.5) for _, current in rows]
+def bank(decks, work):
+    """Feedback capacitance of the drawn sump/outn bank at every code, from the bank testbench's
+    own deck, so that the model and the bank rows read one measurement."""
+    body = decks.project("benches/bank.sp").splitlines()[1:]
+    run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
+    return [float(value) for value in read_bank(work / "bank.txt", CODES)["sump_outn"]]
 
 
 def ota(decks, work, current):
@@ -255,7 +216,7 @@ def main():
     values.update(devices(decks, work))
     current = bias(decks, work)
     values["bias_current_a"] = current
-    values["bank_f"] = bank(decks, work, vdd, current)
+    values["bank_f"] = bank(decks, work)
     values.update(ota(decks, work, current))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")

@@ -1,6 +1,6 @@
 # Model against the transistors
 
-The model bench (benches/model_agreement.py) measures R, the unit C and their mismatch, the drawn bank's capacitance at every code, the replica's steering switch, the OTA in the ota testbench's own fixture and the comparator's offset at each corner. The model then searches the code on the replica's state equations and takes the cutoff at that code from the filter's node equations with a two-pole OTA in each integrator. The bench compares it with a transistor calibration and AC run of the same corner. The model_agreement row allows 2 %.
+The model bench (benches/model_agreement.py) measures R, the unit C and their mismatch, the drawn bank's capacitance at every code, the replica's steering switch, the OTA in the ota testbench's own fixture and the comparator's offset at each corner. The bank's capacitance is that of the sump/outn bank, taken from the bank testbench's own deck (benches/bank.sp), so the model and the bank rows read one measurement. The model then searches the code on the replica's state equations and takes the cutoff at that code from the filter's node equations with a two-pole OTA in each integrator. The bench compares it with a transistor calibration and AC run of the same corner. The model_agreement row allows 2 %.
 
 ## Attempts
 
