@@ -69,8 +69,8 @@ routed so that no plate's wiring runs beside another's:
   tied to every grounded spine trunk that they cross and to the grid over the dummy column.
 
 Bit 5's plates take the lowest track, so their stubs are the ones that cross the other
-plates' tracks. With the order reversed the step from code 31 to 32 was about 0.2 LSB
-further from one unit (design notes).
+plates' tracks. With the order reversed the bank testbench at tt gave a DNL of 0.53 to
+0.55 LSB, against 0.32 as drawn (design notes).
 
 A grounded Metal5 line runs between every two rows of bottom plates, so the plates of the I
 and Q rows are separated by grounded metal where the rows meet, and a column at each outer
