@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 IMAGE_FREQUENCY = 1.75e6
 CAL_STOP = 5.3e-6
 TRIAL_NODES = ["rampp", "rampn", "az_buf", "share_buf", "strobe_buf", "cmp"]
+CODES = 64
 
 
 class BenchError(RuntimeError):
@@ -199,6 +200,20 @@ wrdata noise_{channel}.txt onoise_spectrum"""
     return table["x"], table["onoise"]
 
 
+def arguments(argv):
+    """The code given as --code N ahead of the cells, or None to calibrate, and the cell list."""
+    code = None
+    if argv[:1] == ["--code"]:
+        text = argv[1] if len(argv) > 1 else ""
+        if not re.fullmatch(r"[0-9]+", text) or int(text) >= CODES:
+            raise BenchError(f"--code takes a whole number from 0 to {CODES - 1}, not {text!r}")
+        code, argv = int(text), argv[2:]
+    unknown = [argument for argument in argv if argument.startswith("-")]
+    if unknown:
+        raise BenchError(f"unknown option {unknown[0]}: only --code N may precede the cells")
+    return code, argv
+
+
 def start(cells):
     """Decks, run folder and supply of a command bench whose cell list is `cells`."""
     if not cells:
@@ -210,11 +225,18 @@ def start(cells):
 
 
 def main():
-    decks, work, vdd = start(sys.argv[1:])
+    forced, cells = arguments(sys.argv[1:])
+    decks, work, vdd = start(cells)
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
 
-    code = calibrate(decks, work, vdd)
-    print(f"code = {code}")
+    # a forced code is printed under its own name, so no row on the code judges it
+    if forced is None:
+        code = calibrate(decks, work, vdd)
+        print(f"code = {code}")
+    else:
+        code = forced
+        print(f"calibration skipped, code forced to {code}")
+        print(f"forced_code = {code}")
 
     freq, h_ii, h_qi = response(decks, work, code, vdd, "i")
     freq_q, h_iq, h_qq = response(decks, work, code, vdd, "q")
