@@ -10,8 +10,9 @@ JOBS ?= 2
 CROSSINGS ?= tt_1v08,ff_1v08_hot,ss_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs,ss_1v08_hot
 CROSSED_BENCHES ?= startup ota stability comparator recovery trim
 MISMATCH_SAMPLES ?= 40
+DRIFT := build/drift
 
-.PHONY: all rtl layout extracted layout-plot python system test check crossed mismatch flow datasheet clean
+.PHONY: all rtl layout extracted layout-plot python system test check crossed mismatch drift flow datasheet clean
 
 all: rtl extracted
 
@@ -74,6 +75,22 @@ mismatch: rtl extracted python
 		--out build/mismatch/run > build/mismatch/sim.log 2>&1; status=$$?; cat build/mismatch/sim.log; \
 	python3 benches/records.py mismatch-summary build/mismatch/run $(MISMATCH_SAMPLES) build/mismatch/summary.md \
 		&& exit $$status
+
+# Each held code runs at one corner alone, so it takes a signoff sim call of its own.
+drift: rtl extracted python
+	rm -rf $(DRIFT)
+	python3 benches/records.py drift-config $(DRIFT)/drift.toml
+	signoff sim $(DRIFT)/drift.toml trim --corner tt_cold,tt_hot --samples 0 -j $(JOBS) \
+		--out $(DRIFT)/found > $(DRIFT)/found.log 2>&1; status=$$?; cat $(DRIFT)/found.log; \
+	if python3 benches/records.py drift-held $(DRIFT)/drift.toml $(DRIFT)/found $(DRIFT)/held.toml; then \
+		for pair in tt_cold:tt_hot tt_hot:tt_cold; do \
+			found=$${pair%:*}; held=$${pair#*:}; \
+			signoff sim $(DRIFT)/held.toml trim_$${found}_code --corner $$held --samples 0 -j 1 \
+				--out $(DRIFT)/held_at_$$held > $(DRIFT)/held_at_$$held.log 2>&1 || status=1; \
+			cat $(DRIFT)/held_at_$$held.log; \
+		done; \
+	else status=1; fi; \
+	python3 benches/records.py drift-summary $(DRIFT) $(DRIFT)/summary.md && exit $$status
 
 clean:
 	rm -rf build

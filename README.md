@@ -94,6 +94,7 @@ everything that failed is listed in `signoff/pending`.
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers (layout/merge_fingers.py) into build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
 | `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md and recorded in doc/records.rst |
 | `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md and recorded in doc/records.rst |
+| `make drift` | the trim testbench at tt and 1.2 V with typical passives at -20 C and at 85 C, then again with the code found at each end forced at the other (`--code N`), summed up in build/drift/summary.md against rppd's 170 ppm/K |
 | `make flow` | the calibration logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), with its work in build/flow; the flow bench of the sign-off run does the same |
 | `make datasheet` | the datasheet's plots and tables (doc/datasheet/) from the folder of a whole sign-off run, build/signoff/illtrim by default |
 
