@@ -347,13 +347,14 @@ filter whose nodes all begin at 0 V, and the replica in reset, where the OTA is 
 Bank and bias
 ~~~~~~~~~~~~~
 
-Each bank holds 58 fixed cap_cmim units of 35.4 fF and 2^k units for bit k. A PMOS switch at
+Each bank holds 48 fixed cap_cmim units of 35.4 fF and 2^k units for bit k. A PMOS switch at
 the virtual-ground side connects each bit, and an off bit's free plate is tied to the OTA
-output by a transmission gate, so it holds no charge and loads nothing. In the drawn core the
-off plates face plates that sit on the summing node, and that coupling counts in the feedback
-capacitance only while two bits differ. The bits' weights therefore do not add: at tt the step
-from code 31 to 32 is 13 units and the capacitance falls from code 47 to 48 (model bench, bank
-measured at every code). A decision inside the large step leaves the cutoff high. The bias is a beta
+output by a transmission gate, so it holds no charge and loads nothing. Because an off plate
+sits on the output and an on plate on the summing node, the drawn array keeps every plate's
+wiring away from the other plates and from the summing node, behind grounded tracks and
+trunks (layout description). The bits then add to within the bank rows' limits (DNL 0.5 LSB,
+INL 1 LSB, no falling step) at every corner, as the bank testbench measures on the extracted
+core. The bias is a beta
 multiplier with an rppd resistor and a start-up device. It gives ten separate 10 uA outputs,
 one for each integrator half of the filter and the replica, one for the comparator and a
 spare.

@@ -43,7 +43,7 @@ Findings
      - One capacitor a bit in the schematic against unit capacitors in the array fails
        LVS on area and perimeter.
      - serious
-     - The bank netlist is written unit by unit: 58 fixed units and 2^k units for bit k.
+     - The bank netlist is written unit by unit: the fixed units and 2^k units for bit k.
      - LVS of integrator_iq in its analog configuration
      - schematic written unit by unit; integrator_iq not drawn yet (pending)
 
@@ -286,10 +286,11 @@ test or run named beside it. The state column gives what the runs named there pr
        capacitance falls from 47 to 48. A decision inside that step leaves the cutoff up
        to 14 % high.
      - serious
-     - None yet. The array needs grounded metal between plates of different bits, or off
-       plates parked away from the summing node's plates.
-     - model bench (the bank at every code), cutoff rows, crossed-corner record
-     - open, pending as crossed_cutoff; the three locked corners calibrate to 3, 15 and 31 and meet the cutoff row
+     - Each array row holds one bank, a grounded track parts every two of its tracks
+       (the output and the summing node excepted), and a grounded trunk parts every two
+       spine trunks.
+     - bank_dnl, bank_inl and bank_falls (own rows, bank testbench, every corner); crossed-corner record
+     - STATE_D14
 
    * - D15
      - Two of ten image-rejection samples missed the 50 dB stretch row, from about 1 %
@@ -309,3 +310,92 @@ test or run named beside it. The state column gives what the runs named there pr
        it. The ota testbench keeps 10 uA, so its own rows judge the OTA at that reference.
      - model_agreement row; ota_gain and ota_noise (own rows, pending)
      - model_agreement 0.12 to 0.76 % over the corners (model bench); the ota rows are not rerun at the bias cell's current
+
+Third round
+-----------
+
+The first release was read as built, with its sign-off run, datasheet plots and model, and
+the plan for the second release was read against it by hand calculation and the model's own
+equations. D19 and D21 are covered by this release. The others stay open for the later parts
+of the second release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D17
+     - The response stands 0.9 to 1.1 dB above the ideal third-order Butterworth near
+       7 MHz at every corner, because the OTAs' unity-gain frequency (81 to 129 MHz) is only
+       8 to 13 times the cutoff. The calibrated cutoff moves with it, from 9.68 MHz at
+       slow_cold to 10.31 MHz at fast_hot.
+     - serious
+     - A response-shape budget of 0.3 dB and a calibrated-cutoff budget of 2.5 %.
+     - response-shape and calibrated-cutoff rows (trim testbench); crossed corners; 40 samples
+     - open
+
+   * - D18
+     - A phase lead that removes only the integrators' phase lag uncovers the capacitance
+       that finite gain-bandwidth puts on every summing node (ΣG/ωu, up to +36 %) and pulls
+       the calibrated cutoff 10 to 16 % low.
+     - serious
+     - A fixed rppd phase lead sized at tt, the decision moved by the shift measured on the
+       extracted core, and less spread of ωu after calibration.
+     - cutoff rows with the phase lead in place; model_agreement
+     - open
+
+   * - D19
+     - The code is off centre on the extracted core: tt calibrates to 15 of 63 and the wcs
+       crossings to 1 to 3, so mismatch or one more wcs corner clips the search at code 0.
+     - serious
+     - The fixed part is trimmed from 58 to 48 units a bank, so tt calibrates near the
+       middle of the range.
+     - code and code_tt (own rows, trim testbench); crossed-corner record; 40 samples
+     - STATE_D19
+
+   * - D20
+     - HD5 is -60.8 dBc at slow_cold and code 0, above HD3 (-68.1 dBc), which points to a
+       hard limit at a swing end.
+     - minor
+     - Every harmonic at -66 dBc or less at slow_cold.
+     - hd3 testbench, largest harmonic
+     - open
+
+   * - D21
+     - The 40 mismatch samples of the first release all calibrated to code 15, inside a
+       5.5-unit step, so the replica's random error could not move the code.
+     - serious
+     - The bank's steps are one unit (D14), and the random line is taken from a run in which
+       the code moves.
+     - 40-sample record (doc/records.rst)
+     - STATE_D21
+
+   * - D22
+     - A bit that joins a running integrator arrives empty, so the state is scaled by
+       C_kept/C_new, up to 0.14 V across the 31/32 carry.
+     - serious
+     - A joining bit is armed for one clock with its free plate on vcm.
+     - code-change testbench; stability rows in the armed state
+     - open
+
+   * - D23
+     - Gain-step legs change ΣG on the summing node and with it the ΣG/ωu capacitance, so
+       one calibration moves the cutoff +2.6 to +3.7 % at 2 dB and -0.9 to -2.8 % at 20 dB.
+     - serious
+     - 2 dB in Rin alone, 20 dB split about 12 + 8 dB, and ΣG held constant or a code offset
+       a step.
+     - cutoff and shape rows at every step and corner
+     - open
+
+   * - D24
+     - In standby with the 27 MHz clock running, the logic's flops held in reset still draw
+       about 22 uA from their clock pins against a 10 uA budget.
+     - serious
+     - pd gates the clock inside the IP with the kit's clock gate.
+     - standby-current testbench on the gate netlist at transistor level
+     - open
