@@ -26,12 +26,12 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/integrator_iq.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_iq.tcl
 
-# Magic's netlist of the drawn core, with its parallel fingers merged for the filter's testbenches
+# Magic's netlist of the drawn core with its parallel fingers merged and its resistor bodies folded, for the filter's testbenches
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT) cells/integrator_iq.sp cells/ota.sp cells/cmfb.sp cells/bank.sp layout/merge_fingers.py
+$(EXTRACTED): $(LAYOUT) cells/integrator_iq.sp cells/ota.sp cells/cmfb.sp cells/bank.sp layout/extracted_netlist.py
 	signoff extract signoff/integrator_iq.toml integrator_iq
-	python3 layout/merge_fingers.py build/extracted/integrator_iq.spice $@
+	python3 layout/extracted_netlist.py build/extracted/integrator_iq.spice $@
 
 # the calibration logic through the stock OpenROAD flow, work and reports in build/flow
 flow:

@@ -92,12 +92,18 @@ integrator_iq.area_um2 = 127,111 and the extracted wiring held 13.31 pF
 (integrator_iq.wiring_fF).
 
 Magic writes one device a gate finger. For the filter's testbenches, ``make extracted`` runs
-``signoff extract`` and ``layout/merge_fingers.py``, which joins the fingers that stand in
+``signoff extract`` and ``layout/extracted_netlist.py``, which joins the fingers that stand in
 parallel into one instance of one finger with ``m`` the count and the fingers' mean junction
 areas and perimeters, and keeps every wiring capacitor. The 560 fingers become 191 instances.
 ``m`` keeps the fingers' junction perimeter where ``ng`` would hand the device model one
-finger's gate-edge perimeter; tests/test_merge_fingers.py checks in ngspice that a merged
-device has its fingers' drain capacitance. signoff/illtrim.toml names this netlist as the
+finger's gate-edge perimeter; tests/test_extracted_netlist.py checks in ngspice that a merged
+device has its fingers' drain capacitance.
+
+Magic also writes the body of each rppd segment as a net of its own, which carries wiring
+capacitance but no device terminal, and the extraction ties each such net to ground through
+1e15 ohm. The same step folds every body's capacitance onto its segment's two ends, half on
+each, and stops on a floating net that is the body of no single segment. All 36 segments have
+their body folded. signoff/illtrim.toml names this netlist as the
 core's ``extracted``; signoff/integrator_iq.toml simulates Magic's own.
 
 Ports

@@ -9,14 +9,15 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-import merge_fingers  # noqa: E402
-from merge_fingers import MergeError  # noqa: E402
+import extracted_netlist  # noqa: E402
+from extracted_netlist import NetlistError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
 
 def merged_case():
-    return merge_fingers.merge((CASES / "fingers.spice").read_text().splitlines())
+    lines, fingers, instances, _ = extracted_netlist.process((CASES / "fingers.spice").read_text().splitlines())
+    return lines, fingers, instances
 
 
 def instance(lines, name):
@@ -48,14 +49,56 @@ def test_other_lines_are_kept_in_place():
 
 def test_a_parameter_that_the_merge_would_drop_fails():
     text = (CASES / "fingers.spice").read_text().replace("X4 n1 g vdd vdd sg13_lv_pmos", "X4 n1 g vdd vdd sg13_lv_pmos sa=1u")
-    with pytest.raises(MergeError):
-        merge_fingers.merge(text.splitlines())
+    with pytest.raises(NetlistError):
+        extracted_netlist.process(text.splitlines())
 
 
 def test_an_unreadable_size_fails():
     text = (CASES / "fingers.spice").read_text().replace("as=0.5p", "as=half")
-    with pytest.raises(MergeError):
-        merge_fingers.merge(text.splitlines())
+    with pytest.raises(NetlistError):
+        extracted_netlist.process(text.splitlines())
+
+
+def folded_case(text=None):
+    text = text or (CASES / "resistor_bodies.spice").read_text()
+    lines, _, _, bodies = extracted_netlist.process(text.splitlines())
+    return lines, bodies
+
+
+def capacitors(lines):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("C"):
+            pair = tuple(sorted(words[1:3]))
+            found[pair] = found.get(pair, 0.0) + float(words[3])
+    return found
+
+
+def test_each_body_goes_half_to_each_end_of_its_own_segment():
+    lines, bodies = folded_case()
+    assert bodies == 2
+    assert not any(line.startswith("Rfloat") for line in lines)
+    found = capacitors(lines)
+    assert not any(net in ("b1", "b2") for pair in found for net in pair)
+    # b2 couples to both ends of X1 as well, so it is X1's body only once b1 has claimed X1
+    expected = {("a", "j"): 70e-18, ("a", "c"): 30e-18, ("c", "j"): 65e-18, ("a", "out"): 10e-18,
+                ("j", "out"): 10e-18, ("a", "vss"): 2.5e-15, ("j", "vss"): 1e-15, ("c", "vss"): 0.5e-15}
+    assert found.keys() == expected.keys()
+    for pair, farads in expected.items():
+        assert found[pair] == pytest.approx(farads), pair
+
+
+def test_a_body_that_fits_two_segments_alike_fails():
+    text = (CASES / "resistor_bodies.spice").read_text().replace("Rfloat0", "Cw10 b1 c 1e-17\nRfloat0")
+    with pytest.raises(NetlistError, match="alike"):
+        folded_case(text)
+
+
+def test_a_floating_net_beside_no_resistor_fails():
+    text = (CASES / "resistor_bodies.spice").read_text().replace("Rfloat0", "Cw10 stray vss 1e-15\nRfloat2 stray 0 1e15\nRfloat0")
+    with pytest.raises(NetlistError, match="stray"):
+        folded_case(text)
 
 
 def drain_capacitance(tmp_path, body, tag):

@@ -91,7 +91,7 @@ everything that failed is listed in `signoff/pending`.
 | `make system` | the whole circuit at the typical corner: power-up, calibration, a 10 MHz tone in both channels; prints the code, the calibration cycles, the gain at 10 MHz (`tone_db`) and the power |
 | `make check` | the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | builds the drawn core, build/layout/integrator_iq.gds, from its Magic script (`make layout-plot` redraws doc/integrator_iq_layout.png) |
-| `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers (layout/merge_fingers.py) into build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
+| `make extracted` | extracts the drawn core with `signoff extract`, merges its parallel fingers and folds each poly resistor's body onto the resistor's ends (layout/extracted_netlist.py), writing build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
 | `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md and recorded in doc/records.rst |
 | `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md and recorded in doc/records.rst |
 | `make flow` | the calibration logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), with its work in build/flow; the flow bench of the sign-off run does the same |
