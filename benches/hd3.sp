@@ -1,4 +1,5 @@
 illtrim hd3 of one channel at codes 0 and 63, 1 MHz at 0.8 Vpp differential output
+.include $ROOT/cells/integrator_iq.sp
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/benches/loads.sp
 

@@ -1,4 +1,5 @@
 illtrim filter from all nodes at 0 V, supply first and vcm late
+.include $ROOT/cells/integrator_iq.sp
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/benches/loads.sp
 

@@ -1,4 +1,5 @@
 integrator and cmfb loop stability, codes 0 and 63, each filter position with its load
+.include $ROOT/cells/integrator_iq.sp
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/benches/loads.sp
 

@@ -150,7 +150,7 @@ def filter_deck(decks, title, code, vdd, control, drive):
     ac_q = 0.5 if drive == "q" else 0
     return f"""{title}
 {decks.header}
-{decks.project("cells/filter_iq.sp", "benches/loads.sp")}
+{decks.project("cells/integrator_iq.sp", "cells/filter_iq.sp", "benches/loads.sp")}
 vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.65
 rvcm vcm_src vcm 50

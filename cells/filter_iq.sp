@@ -1,5 +1,3 @@
-.include $ROOT/cells/integrator_iq.sp
-
 * lossy integrator: input resistors, rf across the bank
 * 1.89 kohm plus the 50 ohm source is R/2.58 rather than R/2.51, which makes up the 0.26 dB that
 * the otas' finite gain takes from the 8 dB passband

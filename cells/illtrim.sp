@@ -1,3 +1,4 @@
+.include $ROOT/cells/integrator_iq.sp
 .include $ROOT/cells/filter_iq.sp
 .include $ROOT/cells/replica.sp
 

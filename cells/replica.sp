@@ -1,5 +1,3 @@
-.include $ROOT/cells/integrator_iq.sp
-
 .subckt replica vdd vss ibias_r ibias_d vcm refp refn steer reverse rst c0 c1 c2 c3 c4 c5 rampp rampn thp thn
 
 * integrator, i half measures and q half idles as a matched dummy
