@@ -18,3 +18,16 @@ xl7 ib7 vss bias_load
 xl8 ib8 vss bias_load
 xl9 ib9 vss bias_load
 .ends
+
+* bias feeding one integrator pair, the other eight outputs on diode loads
+.subckt bias_eight_spare vdd vss ib0 ib1
+xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
+xl2 ib2 vss bias_load
+xl3 ib3 vss bias_load
+xl4 ib4 vss bias_load
+xl5 ib5 vss bias_load
+xl6 ib6 vss bias_load
+xl7 ib7 vss bias_load
+xl8 ib8 vss bias_load
+xl9 ib9 vss bias_load
+.ends

@@ -203,15 +203,15 @@ set num_threads=1
     return [abs(float(current)) / (2 * math.pi * BANK_FREQUENCY * 0.5) for _, current in rows]
 
 
-def ota(decks, work, current):
-    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture, fed
-    with the bias cell's current of this corner rather than the testbench's 10 uA."""
+def ota(decks, work):
+    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture, which
+    takes its current from the bias cell as the filter does."""
     deck = f"""model ota
 {decks.header}
-{decks.project("benches/ota_fixture.sp")}
+{decks.project("benches/loads.sp", "benches/ota_fixture.sp")}
 vdd vdd 0 {{vdd}}
-xmid vdd swing iref={current:.6g}
-xquiet vdd quiet iref={current:.6g}
+xmid vdd swing
+xquiet vdd quiet
 .control
 set num_threads=1
 ac dec 50 10 1e9
@@ -256,7 +256,7 @@ def main():
     current = bias(decks, work)
     values["bias_current_a"] = current
     values["bank_f"] = bank(decks, work, vdd, current)
-    values.update(ota(decks, work, current))
+    values.update(ota(decks, work))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
     print(f"bias_current_ua = {current * 1e6:.6g}")

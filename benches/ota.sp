@@ -1,6 +1,7 @@
 ota open-loop gain, gain-bandwidth and input noise in its integrator
 .include $ROOT/cells/integrator_iq.sp
 
+.include $ROOT/benches/loads.sp
 .include $ROOT/benches/ota_fixture.sp
 
 vdd vdd 0 {vdd}
@@ -33,6 +34,9 @@ noise v(xquiet.outp_i, xquiet.outn_i) v.xquiet.vcmsrc dec 10 1e4 1e8
 setplot noise1
 wrdata ota_noise.txt onoise_spectrum
 
+* back to klu for the transient. With the outputs held at the rails its operating point takes
+* more than the default 100 newton iterations at fast_hot, and would otherwise need gmin stepping.
+option klu itl1=200
 tran 2n 3u
 let last = length(time) - 1
 if time[last] < 2.99e-6

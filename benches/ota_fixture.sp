@@ -1,8 +1,7 @@
 * 100 kohm across each bank closes the loop at dc, and 100 kohm inputs from a differential
 * source set the output level, so the gain is read at mid-swing and at both ends of the swing
-.subckt swing vdd vdiff_i=0 vdiff_q=0 iref=10u
-iref_i vdd ibias_i dc {iref}
-iref_q vdd ibias_q dc {iref}
+.subckt swing vdd vdiff_i=0 vdiff_q=0
+xbias vdd 0 ibias_i ibias_q bias_eight_spare
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
 vip_i ip_i 0 dc {0.65 + vdiff_i/2} ac 0.5
@@ -25,9 +24,8 @@ xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 
 * the loop is closed at dc by noiseless resistors across the banks, so the output noise is the
 * ota's own input noise up to the loop bandwidth
-.subckt quiet vdd iref=10u
-iref_i vdd ibias_i dc {iref}
-iref_q vdd ibias_q dc {iref}
+.subckt quiet vdd
+xbias vdd 0 ibias_i ibias_q bias_eight_spare
 vcmsrc vcmin 0 dc 0.65 ac 1
 rcm vcmin vcm 50
 rfp_i sump_i outn_i 100k noisy=0
@@ -41,8 +39,7 @@ xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 
 * start-up from outputs stuck at vdd (i half) and at 0 v (q half), released by the transient
 .subckt stuck vdd
-iref_i vdd ibias_i dc 10u
-iref_q vdd ibias_q dc 10u
+xbias vdd 0 ibias_i ibias_q bias_eight_spare
 vcmsrc vcmin 0 0.65
 rcm vcmin vcm 50
 rfp_i sump_i outn_i 100k
@@ -53,4 +50,7 @@ xint vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 + sump_q sumn_q outp_q outn_q outp_q outn_q 0 0 0 0 0 0 0 integrator_iq
 .ic v(outp_i)={vdd} v(outn_i)={vdd} v(sump_i)={vdd} v(sumn_i)={vdd}
 .ic v(outp_q)=0 v(outn_q)=0 v(sump_q)=0 v(sumn_q)=0
+* the op, ac and noise analyses solve this copy too, which from all nodes at 0 v needs gmin
+* stepping. The nodesets only guide newton, and the transient still starts from the .ic values.
+.nodeset v(outp_i)=0.65 v(outn_i)=0.65 v(outp_q)=0.65 v(outn_q)=0.65
 .ends
