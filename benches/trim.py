@@ -106,6 +106,12 @@ def run(work, name, deck):
 
 BIAS_LOADS = "\n".join(f"xl{n} ib{n} 0 bias_load" for n in range(6))
 
+# From all nodes at 0 V newton fails on the filter deck and ngspice falls back to gmin stepping.
+# From every integrator output at vcm it converges directly at the corners, though not in every
+# mismatch sample.
+OUTPUT_NODESETS = " ".join(f"v({stage}{side}_{channel})=0.65"
+                           for channel in "iq" for stage in ("xfilt.o1", "xfilt.o2", "out") for side in "pn")
+
 
 def calibrate(decks, work, vdd):
     deck = f"""trim calibration on the replica path
@@ -168,6 +174,7 @@ xfilt vdd 0 vcm inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q ib0 ib1 ib2 
 + b0 b1 b2 b3 b4 b5 filter_iq
 xload_i outp_i outn_i 0 adc_load
 xload_q outp_q outn_q 0 adc_load
+.nodeset {OUTPUT_NODESETS}
 .control
 set num_threads=1
 {control}
