@@ -20,7 +20,7 @@ Attempt 3 is the figure of the whole sign-off run of signoff/illtrim.toml at com
 - With the Q half driven while the I half was measured, the coupling between the halves' summing nodes lowered each code's capacitance. The Q half is now held.
 - The summing node's own capacitance (input pair, switch junctions and plates), measured with the outputs held, moved the model's cutoff well above the transistors' (attempt 2). The OTA's gain is measured in its integrator as output over summing node, and that ratio may already carry part of this loading, which a voltage-source OTA cannot separate. The model leaves the summing node's capacitance out, and with the bias fixed (below) it agrees without it.
 - In the trim testbench's calibration the replica's ramp (ramp_swing_v) stays somewhat below the model's at every trial, and the current in the three units matches the model, so the charge lands on slightly more capacitance in the ramp than the bank shows at 1 MHz. The cause was not found, and at the three corners the model's code still equals the transistors'.
-- The corner-dependent part of the miss came from the bias. The ota fixture feeds each OTA an ideal 10 uA, while the bias cell gives 6.84 uA at slow_cold, 10.26 uA at tt and 15.6 uA at fast_hot (bias_current_ua of the model bench). A two-port of the integrator core measured by hand at 10 uA still missed the transistors at slow_cold and fast_hot in opposite directions, which pointed at the bias. The model bench now runs the OTA fixture and the bank at the measured current (attempt 5), while the ota testbench itself keeps its 10 uA. The OTA's unity-gain frequency in the fixture then reads 85 MHz at slow_cold, 110 MHz at tt and 138 MHz at fast_hot (ota_gbw_mhz of the model bench).
+- The corner-dependent part of the miss came from the bias. The ota fixture feeds each OTA an ideal 10 uA, while the bias cell gives 6.84 uA at slow_cold, 10.26 uA at tt and 15.6 uA at fast_hot (bias_current_ua of the model bench). A two-port of the integrator core measured by hand at 10 uA still missed the transistors at slow_cold and fast_hot in opposite directions, which pointed at the bias. The model bench then ran the OTA fixture and the bank at the measured current (attempt 5), while the ota testbench kept its 10 uA. The fixture has since taken its current from the bias cell itself, in the ota testbench and the model bench alike, and only the bank deck is fed the measured current. The OTA's unity-gain frequency in the fixture then reads 85 MHz at slow_cold, 110 MHz at tt and 138 MHz at fast_hot (ota_gbw_mhz of the model bench).
 
 ## Other model figures
 

@@ -24,6 +24,21 @@ The crossings were run with `--at vdd=` or `--at temp=` on the locked corner of 
 
 Both budgets are still missed. The gain row (60 dB) is met only at mid-swing at tt and fast_hot, and the worst case is 56.0 dB at the swing ends at slow_cold. The noise row (12 nV/√Hz) is missed at 100 kHz at fast_hot by 1.5 nV/√Hz.
 
+## At the bias cell's current
+
+The ota testbench's fixtures now take their current from the bias cell, one cell to each integrator pair with its eight other outputs on diode loads, as the filter's integrators do. The table is from `signoff sim signoff/illtrim.toml ota` on the extracted core with its resistor bodies folded, against the same testbench fed an ideal 10 uA at commit e8b1c0f.
+
+| corner | bias current | a0_db mid-swing | a0_db at 0.45/0.85 V | gbw_mhz | noise_nv at 100 kHz | noise_nv at 1 MHz |
+|---|---|---|---|---|---|---|
+| tt | 10.26 uA | 60.16 | 58.85 | 110.5 | 11.79 | 8.78 |
+| slow_cold | 6.84 uA | 58.88 | 57.12 | 85.4 | 10.93 | 8.42 |
+| fast_hot | 15.6 uA | 58.95 | 55.51 | 137.6 | 13.57 | 9.69 |
+| tt, ideal 10 uA | | 60.19 | 58.94 | 108.7 | 11.80 | 8.82 |
+| slow_cold, ideal 10 uA | | 58.30 | 56.05 | 107.9 | 10.75 | 7.78 |
+| fast_hot, ideal 10 uA | | 60.38 | 57.48 | 106.8 | 13.57 | 10.48 |
+
+The lower current at slow_cold raises the gain by 0.6 to 1.1 dB, and the higher current at fast_hot lowers it by 1.4 to 2.0 dB, so the worst case moves to fast_hot at the swing ends (55.5 dB). The noise at 100 kHz is flicker and hardly moves with the current, and it still misses at fast_hot. At the crossings of `make crossed` (`signoff sim build/crossed/crossed.toml ota`, same feed) the gain falls to 48.6 dB at ff, 1.08 V, 85 C with the outputs at a swing end, and the noise at 100 kHz reaches 14.6 nV/√Hz at ss, 1.08 V, 85 C. The bias currents are bias_current_ua of the model bench.
+
 ## Cause
 
 The lv NMOS has a low output resistance, and its intrinsic gain grows only slowly with length, so a first stage built on an NMOS pair stops near 28 dB whatever its loads. A cascode on the pair does not fit, because at ff, 1.08 V and 85 C the pair's tail sits high (vcm less a small gate voltage) while the first-stage node sits low (vdd less the second stage's gate voltage). The second stage then needs more than 32 dB, and its PMOS keeps only 0.23 V at the top of the swing at 1.08 V, where its output resistance drops by half.
