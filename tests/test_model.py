@@ -26,7 +26,7 @@ def nominal(**changes):
 
 def test_known_rc_gives_known_code():
     # 5 kohm and 90 units of 35.4 fF put the ramp 0.4 % above k * V_ref, 91 units 0.7 % below
-    assert calibration.found_code(5e3, 35.4e-15) == 32
+    assert calibration.found_code(5e3, 35.4e-15, fixed_units=58) == 32
     assert illtrim.search(nominal(), ota=IDEAL)[0] == 32
     assert illtrim.search(nominal(r_unit=5e3 * 91 / 90 * 1.001), ota=IDEAL)[0] == 31
     assert calibration.found_code(1e4, 35.4e-15) == 0
