@@ -1,5 +1,6 @@
 """Calibrate on the replica path, then take the filter's response and noise at the code found."""
 
+import math
 import os
 import pathlib
 import re
@@ -108,10 +109,64 @@ def run(work, name, deck):
 BIAS_LOADS = "\n".join(f"xl{n} ib{n} 0 bias_load" for n in range(6))
 
 # From all nodes at 0 V newton fails on the filter deck and ngspice falls back to gmin stepping.
-# From every integrator output at vcm it converges directly at the corners, though not in every
-# mismatch sample.
+# From every integrator output at vcm it converges directly at the corners. A mismatch sample
+# starts from every node of the same corner's operating point without mismatch instead, since
+# with the outputs alone held each OTA's offset drives its first stage to a rail.
 OUTPUT_NODESETS = " ".join(f"v({stage}{side}_{channel})=0.65"
                            for channel in "iq" for stage in ("xfilt.o1", "xfilt.o2", "out") for side in "pn")
+
+
+def without_mismatch(header):
+    """The same corner's libraries less their mismatch sections."""
+    text, count = re.subn(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", header, flags=re.IGNORECASE | re.MULTILINE)
+    if not count:
+        raise BenchError("the header has no mismatch library to leave out")
+    return text
+
+
+def read_operating_point(path):
+    """Node voltages of an ascii raw file written after an operating point, as {node: volts}."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path}: not an ascii raw file") from error
+    names = [line.split() for line in lines[names_at:names_at + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if len(names) != count or any(len(name) != 3 for name in names) or len(fields) != count + 1:
+        raise BenchError(f"{path}: expected {count} variables and one point")
+    voltages = {}
+    for (_, name, kind), field in zip(names, fields[1:]):
+        if kind != "voltage" or "#" in name:
+            continue
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise BenchError(f"{path}: {name} reads {field}") from error
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {name} reads {field}")
+        voltages[name] = value
+    if not voltages:
+        raise BenchError(f"{path}: no node voltage")
+    return voltages
+
+
+def starting_point(decks, work, code, vdd):
+    """.nodeset lines for every node of the filter deck at the corner's operating point without mismatch."""
+    control = """op
+set filetype=ascii
+write operating_point.raw"""
+    deck = filter_deck(decks, "trim operating point without mismatch", code, vdd, control, "i",
+                       header=without_mismatch(decks.header))
+    run(work, "operating_point", deck)
+    voltages = read_operating_point(work / "operating_point.raw")
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in voltages.items())
 
 
 def calibrate(decks, work, vdd):
@@ -151,12 +206,13 @@ wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) {" ".join(f"v
     return code
 
 
-def filter_deck(decks, title, code, vdd, control, drive):
+def filter_deck(decks, title, code, vdd, control, drive, header=None, nodesets=None):
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
     ac_i = 0.5 if drive == "i" else 0
     ac_q = 0.5 if drive == "q" else 0
+    nodesets = nodesets or f".nodeset {OUTPUT_NODESETS}"
     return f"""{title}
-{decks.header}
+{decks.header if header is None else header}
 {decks.project("cells/integrator_iq.sp", "cells/filter_iq.sp", "benches/loads.sp")}
 vdd vdd 0 {vdd}
 vvcm vcm_src 0 0.65
@@ -175,7 +231,7 @@ xfilt vdd 0 vcm inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q ib0 ib1 ib2 
 + b0 b1 b2 b3 b4 b5 filter_iq
 xload_i outp_i outn_i 0 adc_load
 xload_q outp_q outn_q 0 adc_load
-.nodeset {OUTPUT_NODESETS}
+{nodesets}
 .control
 set num_threads=1
 {control}
@@ -184,25 +240,27 @@ set num_threads=1
 """
 
 
-def response(decks, work, code, vdd, drive):
+def response(decks, work, code, vdd, drive, nodesets=None):
     """Both channels' outputs with one channel driven alone."""
     control = f"""ac dec 100 10k 1g
 let h_i = v(outp_i) - v(outn_i)
 let h_q = v(outp_q) - v(outn_q)
 wrdata response_{drive}.txt real(h_i) imag(h_i) real(h_q) imag(h_q)"""
     run(work, f"response_{drive}",
-        filter_deck(decks, f"trim response of both channels, {drive} driven", code, vdd, control, drive))
+        filter_deck(decks, f"trim response of both channels, {drive} driven", code, vdd, control, drive,
+                    nodesets=nodesets))
     table = read_table(work / f"response_{drive}.txt", ["ri", "ii", "rq", "iq"])
     return table["x"], table["ri"] + 1j * table["ii"], table["rq"] + 1j * table["iq"]
 
 
-def noise(decks, work, code, vdd, channel):
+def noise(decks, work, code, vdd, channel, nodesets=None):
     # ngspice runs a noise analysis only with its sparse solver, not with klu
     control = f"""option sparse
 noise v(outp_{channel}, outn_{channel}) vip_{channel} dec 50 10k 100meg
 setplot noise1
 wrdata noise_{channel}.txt onoise_spectrum"""
-    run(work, f"noise_{channel}", filter_deck(decks, f"trim noise of channel {channel}", code, vdd, control, channel))
+    run(work, f"noise_{channel}", filter_deck(decks, f"trim noise of channel {channel}", code, vdd, control, channel,
+                                              nodesets=nodesets))
     table = read_table(work / f"noise_{channel}.txt", ["onoise"])
     return table["x"], table["onoise"]
 
@@ -245,8 +303,9 @@ def main():
         print(f"calibration skipped, code forced to {code}")
         print(f"forced_code = {code}")
 
-    freq, h_ii, h_qi = response(decks, work, code, vdd, "i")
-    freq_q, h_iq, h_qq = response(decks, work, code, vdd, "q")
+    nodesets = starting_point(decks, work, code, vdd) if mismatch else None
+    freq, h_ii, h_qi = response(decks, work, code, vdd, "i", nodesets)
+    freq_q, h_iq, h_qq = response(decks, work, code, vdd, "q", nodesets)
     if not np.array_equal(freq, freq_q):
         raise BenchError("the two AC sweeps differ")
     if mismatch and np.array_equal(h_ii, h_qq):
@@ -261,7 +320,7 @@ def main():
         print(f"irr_db = {image_rejection_db(pair):.6g}")
 
     for channel in ("i", "q"):
-        freq, density = noise(decks, work, code, vdd, channel)
+        freq, density = noise(decks, work, code, vdd, channel, nodesets)
         print(f"noise_uvrms = {input_noise_uvrms(freq, density, gains[channel]):.6g}")
     return 0
 
