@@ -27,9 +27,13 @@ Each deck now gives Newton a starting point:
 | trim response and noise decks, bodies folded, no nodesets | 1 gmin stepping each | not run | not run |
 | trim response and noise decks, now | none | none | none |
 
-## Not resolved
+## Mismatch samples and the power-up
 
-In the trim testbench's mismatch samples at tt, 7 of the 10 seeds still start the response or noise deck with gmin stepping, with singular-matrix warnings on the same joints. The nodesets hold the outputs at vcm while Newton settles the rest, and an OTA with an offset then drives its first stage to a rail, from which the released iteration diverges. Nodesets on every node of the nominal operating point converge directly for seeds 8 and 9, while the outputs with the first-stage nodes still fail for seed 9. The trim testbench's calibration deck at slow_cold also starts with gmin stepping, because its supply ramp begins at 0 V, where the reset inverter's output (xi_rstn in the replica) is held by leakage alone.
+In the trim testbench's mismatch samples at tt, 7 of the 10 seeds still started the response or noise deck with gmin stepping, with singular-matrix warnings on the same joints. The nodesets hold the outputs at vcm while Newton settles the rest, and an OTA with an offset then drives its first stage to a rail, from which the released iteration diverges. A mismatch sample now first runs the filter deck's operating point with the same corner's libraries less their mismatch sections, and its response and noise decks start from every node of that operating point as nodesets. Seed 9, the hardest, then converged directly in every deck, with the same cutoff, gain and image rejection as the whole sign-off run and in 19 s instead of 43 s (trim.py with the code forced at 30, run by hand on the netlist and header of that run's sample 9).
+
+The calibration deck at slow_cold also started with gmin stepping. Its supply ramp began at 0 V while the references were already up, which left the unpowered replica's nodes (the reset inverter's output xi_rstn among them) to leakage. The references now rise with the supply (benches/power_up.sp, which the system testbench shares), so the first operating point is the all-zero one. The trim testbench at slow_cold then found the same code, 16, and the same cutoff to four digits, with no gmin stepping in any of its decks (`signoff sim signoff/illtrim.toml trim --corner slow_cold --samples 0`).
+
+The comparator testbench, and its copy in the model bench, still start each of their 14 transients with gmin stepping. The comparator is simulated from its schematic, and no singular node is named, so this is not a fault of the extracted core. More Newton iterations did not remove it.
 
 ## Runs
 
