@@ -290,7 +290,7 @@ test or run named beside it. The state column gives what the runs named there pr
        (the output and the summing node excepted), and a grounded trunk parts every two
        spine trunks.
      - bank_dnl, bank_inl and bank_falls (own rows, bank testbench, every corner); crossed-corner record
-     - STATE_D14
+     - DNL 0.28 to 0.36 LSB, INL 0.42 to 0.62 LSB, no falling step at tt, slow_cold and fast_hot (bank testbench); the crossing ss 1.08 V -20 C bcs calibrates to 10.05 to 10.06 MHz (crossed-corner record)
 
    * - D15
      - Two of ten image-rejection samples missed the 50 dB stretch row, from about 1 %
@@ -306,10 +306,10 @@ test or run named beside it. The state column gives what the runs named there pr
        bias cell gives 6.84 uA at slow_cold, 10.26 uA at tt and 15.6 uA at fast_hot. The
        model's cutoff then missed the transistors' by 2.4 to 2.7 % at fast_hot.
      - serious
-     - The model bench measures the bias current and runs the OTA fixture and the bank at
-       it. The ota testbench keeps 10 uA, so its own rows judge the OTA at that reference.
+     - The ota testbench and the model bench feed each OTA fixture from the bias cell, as
+       the filter is fed.
      - model_agreement row; ota_gain and ota_noise (own rows, pending)
-     - model_agreement 0.12 to 0.76 % over the corners (model bench); the ota rows are not rerun at the bias cell's current
+     - STATE_D16
 
 Third round
 -----------
@@ -356,7 +356,7 @@ of the second release.
      - The fixed part is trimmed from 58 to 48 units a bank, so tt calibrates near the
        middle of the range.
      - code and code_tt (own rows, trim testbench); crossed-corner record; 40 samples
-     - STATE_D19
+     - codes 30 at tt, 16 at slow_cold and 48 at fast_hot (trim testbench, whole sign-off run); 14 to 50 at the six crossings and 30 in all 40 samples (doc/records.rst)
 
    * - D20
      - HD5 is -60.8 dBc at slow_cold and code 0, above HD3 (-68.1 dBc), which points to a
@@ -373,7 +373,7 @@ of the second release.
      - The bank's steps are one unit (D14), and the random line is taken from a run in which
        the code moves.
      - 40-sample record (doc/records.rst)
-     - STATE_D21
+     - all 40 samples still calibrate to code 30: the replica's ramp spreads by 0.14 % (sigma) against a 1.30 % step, so the random error is read from the ramp (doc/records.rst)
 
    * - D22
      - A bit that joins a running integrator arrives empty, so the state is scaled by

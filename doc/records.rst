@@ -1,10 +1,12 @@
 Records outside sign-off
 ========================
 
-Two records are run outside CI: the crossed corners (``make crossed``) and the long mismatch
-run of the trim testbench (``make mismatch``). Both simulate the drawn core (the merged netlist
-that ``make extracted`` writes) in place of every integrator pair, and the bias and the
-comparator from their schematics, as the models configuration does. Nothing in them is locked.
+Three records are run outside CI: the crossed corners (``make crossed``), the long mismatch
+run of the trim testbench (``make mismatch``) and the drift of the calibrated cutoff over
+temperature (``make drift``). Each simulates the drawn core (the netlist that ``make extracted``
+writes) in place of every integrator pair, and the bias and the comparator from their
+schematics, as the models configuration does. Nothing in them is locked. The records below
+were made on the array with one bank a row and 48 fixed units a bank.
 
 Crossed corners
 ---------------
@@ -76,40 +78,40 @@ printed over both channels and every case.
      - 1.000
      - 1.000
    * - a0_db (own budget 60)
-     - 54.7 to 57.5
-     - 51.8 to 56.1
-     - 62.7 to 63.2
-     - 55.9 to 58.1
-     - 57.7 to 60.7
-     - 52.1 to 56.3
+     - 54.8 to 57.5
+     - **48.6 to 54.9**
+     - 62.9 to 63.4
+     - 56.2 to 58.2
+     - 56.9 to 60.4
+     - 51.7 to 56.2
    * - gbw_mhz
-     - 107.4
-     - 104.8
-     - 110.1
-     - 129.2
-     - 89.1
-     - 81.3
+     - 105.9
+     - 129.0
+     - 93.0
+     - 121.3
+     - 98.1
+     - 83.5
    * - noise_nv, 100 kHz and 1 MHz (own budget 12)
-     - 8.87 to 12.01
-     - 10.54 to 13.83
-     - 7.59 to 10.32
-     - 7.96 to 10.74
-     - 10.27 to 13.59
-     - 10.76 to 14.62
+     - 9.11 to 11.99
+     - 10.17 to 13.82
+     - 8.19 to 10.37
+     - 8.16 to 10.76
+     - 10.28 to 13.54
+     - 10.93 to 14.58
    * - pm_diff_deg (60)
-     - 79.3 to 114.6
-     - 69.8 to 112.3
-     - 69.8 to 92.6
-     - 78.8 to 111.8
-     - 72.5 to 117.5
-     - 85.4 to 119.5
+     - 78.2 to 117.9
+     - 67.8 to 114.4
+     - 79.5 to 109.6
+     - 81.4 to 115.2
+     - 72.1 to 120.4
+     - 83.5 to 121.8
    * - pm_cm_deg (45)
-     - 60.1 to 64.6
-     - 56.9 to 62.2
-     - 61.7 to 65.5
-     - 55.6 to 60.6
-     - 62.6 to 66.7
-     - 64.0 to 68.6
+     - 59.0 to 64.0
+     - 55.8 to 61.5
+     - 60.6 to 65.2
+     - 54.7 to 60.2
+     - 61.4 to 66.1
+     - 63.0 to 68.2
    * - offset_mv (±3)
      - 0.376
      - 0.190
@@ -122,7 +124,7 @@ printed over both channels and every case.
      - 2.03
      - 1.30
      - 1.92
-     - 1.54
+     - 1.55
      - 2.48
    * - out_cm_v (0.6 to 0.7)
      - 0.660 to 0.661
@@ -131,55 +133,50 @@ printed over both channels and every case.
      - 0.655
      - 0.647 to 0.648
      - 0.667 to 0.670
-   * - code
+   * - code (own rows 4 to 59)
+     - 30
+     - 48
+     - 16
+     - 50
      - 15
-     - 31
-     - 3
-     - 31
-     - 2
-     - 1
+     - 14
    * - f3db_mhz (9.6 to 10.4)
-     - 10.01 to 10.03
-     - 10.25 to 10.28
-     - 9.72 to 9.75
-     - **10.53 to 10.56**
-     - 9.69 to 9.71
-     - 9.71 to 9.74
+     - 10.01 to 10.02
+     - 10.14 to 10.15
+     - 9.750 to 9.755
+     - 10.05 to 10.06
+     - 9.897 to 9.900
+     - 9.839 to 9.845
    * - gain_db (7.5 to 8.5)
-     - 7.985
-     - 7.929
-     - 8.071
-     - 7.945
-     - 8.061
-     - 8.004
+     - 8.033
+     - 7.978
+     - 8.117
+     - 8.001
+     - 8.103
+     - 8.045
    * - noise_uvrms (90)
-     - 67.5
-     - 70.4
-     - 64.0
-     - 59.1
-     - 76.8
-     - 80.8
+     - 69.1
+     - 71.2
+     - 64.5
+     - 59.6
+     - 78.5
+     - 82.7
 
-Every run printed its figures. What failed:
+Every run printed its figures, and every row of the specification that the testbenches carry
+holds at every crossing. The calibrated cutoff stays within 9.75 to 10.15 MHz, the codes
+within 14 to 50, every loop keeps at least 67.8° differential and 54.7° common-mode margin,
+the output common mode stays within 0.628 to 0.677 V and the passband gain within 7.98 to
+8.12 dB. The crossing ss 1.08 V -20 C with bcs passives, which calibrated to 10.53 to
+10.56 MHz on the first drawing, now gives 10.05 to 10.06 MHz at code 50.
 
-* The calibrated cutoff at ss_1v08_cold_bcs, 10.53 to 10.56 MHz, is over the cutoff row's
-  10.4 MHz. The error follows the code (design notes, calibrated cutoff of the extracted core),
-  and this crossing puts the slowest devices at the highest code of any crossing. It stands
-  in the pending list as crossed_cutoff.
-* The OTA's own budgets (open-loop gain 60 dB, input noise 12 nV/√Hz) are missed at most
-  crossings, as at the locked corners; both stand in the pending list.
-* The codes at the wcs crossings are 1 to 3, near the bottom of the bank's range.
-* The stability testbench's operating point at ss_1v32_cold converged only through ngspice's
-  transient fallback; its margins are those printed from that operating point.
+The OTA's own budgets (open-loop gain 60 dB, input noise 12 nV/√Hz) are missed at most
+crossings, as at the locked corners, now with each OTA fed from the bias cell. The lowest
+gain, 48.6 dB, is at ff_1v08_hot with the outputs at a swing end. Both stand in the pending
+list.
 
-Everything else holds at every crossing: the bias starts, every loop keeps at least 69.8°
-differential and 55.6° common-mode margin, the comparator decides within 2.5 ns with an
-offset under 0.6 mV, the output common mode stays within 0.628 to 0.677 V, and the passband
-gain within 7.93 to 8.07 dB.
-
-The figures come from ``make crossed JOBS=3`` (benches/crossed/corners.toml with the
-library, cells and testbenches of signoff/illtrim.toml, ``signoff sim --samples 0``), summed up
-by benches/records.py in build/crossed/summary.md.
+The figures come from ``make crossed`` (benches/crossed/corners.toml with the library, cells
+and testbenches of signoff/illtrim.toml, ``signoff sim --samples 0 -j 2``), summed up by
+benches/records.py in build/crossed/summary.md.
 
 Mismatch
 --------
@@ -193,21 +190,68 @@ sign-off run. All 40 samples finished.
    * - figure
      - value
    * - cutoff of channel I
-     - 9.986 to 10.06 MHz
+     - 9.991 to 10.05 MHz
    * - cutoff of channel Q
-     - 10.00 to 10.09 MHz
+     - 9.983 to 10.06 MHz
    * - calibrated code
-     - 15 in every sample
+     - 30 in every sample
+   * - replica's ramp at trial code 30 (kept in every sample)
+     - 0.5375 to 0.5399 V, sigma 0.14 %
+   * - replica's ramp at trial code 31 (dropped in every sample)
+     - 0.5303 to 0.5333 V, sigma 0.14 %
    * - image rejection
-     - 45.7 to 70.4 dB
+     - 50.2 to 74.2 dB
    * - samples at 40 dB or more (image_rejection row)
      - 40 of 40
    * - samples at 50 dB or more (stretch row)
-     - 29 of 40
+     - 40 of 40
 
-The figures come from ``make mismatch JOBS=5`` (``signoff sim signoff/illtrim.toml trim
---corner tt --samples 40``), summed up by benches/records.py in build/mismatch/summary.md.
+All 40 samples still calibrate to one code. The bank's steps are now one unit, and one code
+step moves the ramp by 1.30 %, while the replica's random error moves it by 0.14 % (sigma),
+so the decision point, which lies between 0.5333 and 0.5375 V, is never crossed. The run
+therefore shows the replica's random error through the ramp rather than through the code.
+The cutoff's spread over the samples (9.983 to 10.06 MHz) is that of the filter's own R and C
+against the replica's.
 
-Both records were made before Rin and Rf of the lossy stage took four times the unit's area
-(design review, D15), and neither was repeated after that change. Over the ten sign-off seeds
-the change took image rejection from 48.7 to 61.1 dB to 52.8 to 65.6 dB.
+The figures come from ``make mismatch JOBS=4`` (``signoff sim signoff/illtrim.toml trim
+--corner tt --samples 40``), summed up by benches/records.py in build/mismatch/summary.md. The
+ramp figures are the fifth and sixth ramp_swing_v lines of each sample's command log in the
+same run.
+
+Drift
+-----
+
+The code found at one end of the temperature range is held at the other (tt devices, 1.2 V,
+typical passives), with the trim testbench's code forced. rppd's 170 ppm/K alone moves the
+cutoff by 1.785 % over the 105 K between the ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - found at
+     - held at
+     - code
+     - cutoff found (MHz)
+     - cutoff held (MHz)
+     - move
+     - beyond rppd
+   * - -20 C
+     - 85 C
+     - 30
+     - 10.117 to 10.121
+     - 9.907 to 9.910
+     - -2.07 to -2.08 %
+     - 0.29 to 0.30 %
+   * - 85 C
+     - -20 C
+     - 29
+     - 10.003 to 10.009
+     - 10.216 to 10.223
+     - +2.12 to +2.14 %
+     - 0.34 to 0.35 %
+
+The calibration follows temperature by one code (30 at -20 C, 29 at 85 C). A held code moves
+the cutoff about 0.3 % more than rppd alone would, so the architecture's drift budget
+(rppd's 170 ppm/K and no more) is missed by that much. The cause of the rest was not
+examined. The figures come from ``make drift``, summed up by
+benches/records.py in build/drift/summary.md.
