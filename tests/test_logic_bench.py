@@ -19,8 +19,8 @@ def real(word):
 
 # expected codes
 
-def test_nominal_rc_gives_code_32():
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 32
+def test_nominal_rc_gives_code_42():
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 42
 
 
 def test_rc_beyond_the_bank_gives_the_end_codes():
@@ -29,8 +29,8 @@ def test_rc_beyond_the_bank_gives_the_end_codes():
 
 
 def test_offset_above_the_threshold_lowers_the_code():
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 29
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 35
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 39
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 45
 
 
 def test_unknown_and_stuck_comparator_codes():
@@ -54,7 +54,7 @@ def test_vectors_hold_exact_reals_and_codes(tmp_path):
     logic.write_vectors(path, [Case(logic.MODEL, 5e3, 35.4e-15, -0.003, cut=73, before=(3.9e3, 35.4e-15, 0.0))])
     header, line = path.read_text().splitlines()
     assert [real(word) for word in header.split()[:3]] == [0.7, 1 / 27e6, 27 / 35]
-    assert int(header.split()[3], 16) == 58
+    assert int(header.split()[3], 16) == 48
     fields = line.split()
     assert [int(fields[0], 16), int(fields[1], 16)] == [logic.MODEL, 73]
     assert [real(word) for word in fields[2:8]] == [3.9e3, 35.4e-15, 0.0, 5e3, 35.4e-15, -0.003]
