@@ -1,14 +1,12 @@
-illtrim feedback capacitance of the i half's two banks at every code
+illtrim feedback and summing-node capacitance of the i half's two banks at every code
 .include $ROOT/cells/integrator_iq.sp
 .include $ROOT/benches/loads.sp
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.65
 
-* bias cell, its spare outputs on diode loads
-xbias vdd 0 ibias_i ibias_q ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 bias
-xl2 ib2 0 bias_load
-xl3 ib3 0 bias_load
+* bias cell, two outputs for the second core and the rest on diode loads
+xbias vdd 0 ibias_i ibias_q ibias_node_i ibias_node_q ib4 ib5 ib6 ib7 ib8 ib9 bias
 xl4 ib4 0 bias_load
 xl5 ib5 0 bias_load
 xl6 ib6 0 bias_load
@@ -47,10 +45,42 @@ vqsn sumn_q 0 0.65
 xcore vdd 0 ibias_i ibias_q vcm sump_i sumn_i outp_i outn_i outp_i outn_i
 + sump_q sumn_q outp_q outn_q outp_q outn_q 0 b0 b1 b2 b3 b4 b5 integrator_iq
 
+* second core for the summing node's own capacitance, the diagonal term of the node equations.
+* Its i summing nodes are driven in antiphase and its outputs held at ac ground, while the ota's
+* drive pins reach the outputs only through inductors. The ota then runs open loop at ac and its
+* drive pins swing -A times the input, as in the filter, so the input pair's gate-drain
+* capacitance is not multiplied by a first stage whose output is held. At dc the inductors close
+* the loop through the outputs to the summing nodes, and the cmfb senses what the ota drives.
+vnp anp 0 dc 0 ac 1
+vnn ann 0 dc 0 ac 1 180
+cnp anp nsump_i 1m
+cnn ann nsumn_i 1m
+lnfp noutn_i nsump_i 1k
+lnfn noutp_i nsumn_i 1k
+lndp ndrivep_i noutp_i 1k
+lndn ndriven_i noutn_i 1k
+cnop noutp_i 0 1m
+cnon noutn_i 0 1m
+
+* its q half the same, without drive
+cnqp nsump_q 0 1m
+cnqn nsumn_q 0 1m
+lnqfp noutn_q nsump_q 1k
+lnqfn noutp_q nsumn_q 1k
+lnqdp ndrivep_q noutp_q 1k
+lnqdn ndriven_q noutn_q 1k
+cnqop noutp_q 0 1m
+cnqon noutn_q 0 1m
+
+xnode vdd 0 ibias_node_i ibias_node_q vcm nsump_i nsumn_i ndrivep_i ndriven_i noutp_i noutn_i
++ nsump_q nsumn_q ndrivep_q ndriven_q noutp_q noutn_q 0 b0 b1 b2 b3 b4 b5 integrator_iq
+.nodeset v(nsump_i)=0.65 v(nsumn_i)=0.65 v(ndrivep_i)=0.65 v(ndriven_i)=0.65 v(noutp_i)=0.65 v(noutn_i)=0.65
+.nodeset v(nsump_q)=0.65 v(nsumn_q)=0.65 v(ndrivep_q)=0.65 v(ndriven_q)=0.65 v(noutp_q)=0.65 v(noutn_q)=0.65
+
 .control
 set num_threads=1
-save i(vsp) i(vsn)
-echo "code sump_outn sumn_outp" > bank.txt
+save i(vsp) i(vsn) i(vnp) i(vnn)
+echo "code sump_outn sumn_outp sump_node sumn_node" > bank.txt
 let code = 0
 while code < 64
   foreach bit 0 1 2 3 4 5
@@ -61,7 +91,10 @@ while code < 64
   * farads, with the sign of the current that outn's antiphase drive gives the sump bank
   let sump_outn = -imag(i(vsp))/(2*pi*real(frequency))
   let sumn_outp = imag(i(vsn))/(2*pi*real(frequency))
-  echo "$&code $&sump_outn $&sumn_outp" >> bank.txt
+  * farads, each summing node's current over its own drive
+  let sump_node = -imag(i(vnp))/(2*pi*real(frequency))
+  let sumn_node = imag(i(vnn))/(2*pi*real(frequency))
+  echo "$&code $&sump_outn $&sumn_outp $&sump_node $&sumn_node" >> bank.txt
   destroy
   let code = code + 1
 end

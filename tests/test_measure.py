@@ -524,17 +524,37 @@ def test_read_bank_fails_on_a_garbled_file(tmp_path):
             measure.read_bank(garble(tmp_path, change))
 
 
-def test_bank_post_prints_each_bank(tmp_path, monkeypatch, capsys):
+def test_read_bank_with_summing_nodes():
+    banks = measure.read_bank(CASES / "bank_nodes.txt")
+    assert list(banks) == ["sump_outn", "sumn_outp", "sump_node", "sumn_node"]
+    assert banks["sump_node"][1] == pytest.approx(3.956e-12)
+    assert np.all(banks["sump_node"] > banks["sump_outn"])
+
+
+def test_bank_post_prints_each_feedback_bank(tmp_path, monkeypatch, capsys):
     import bank_post
 
-    (tmp_path / "bank.txt").write_text((CASES / "bank.txt").read_text())
+    (tmp_path / "bank.txt").write_text((CASES / "bank_nodes.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bank_post.main() == 0
-    (tmp_path / "post.log").write_text(capsys.readouterr().out)
+    printed = capsys.readouterr().out
+    (tmp_path / "post.log").write_text(printed)
     figures = measure.read_figures(tmp_path / "post.log")
     assert figures["bank_dnl_lsb"] == [pytest.approx(0, abs=1e-4), pytest.approx(2)]
     assert figures["bank_inl_lsb"] == [pytest.approx(0, abs=1e-4), pytest.approx(1)]
     assert figures["bank_falls"] == [0, 1]
+    assert "sump_node: 3900.0 to 7428.0 fF" in printed
+
+
+def test_bank_post_fails_without_the_summing_nodes(tmp_path, monkeypatch, capsys):
+    import bank_post
+
+    (tmp_path / "bank.txt").write_text((CASES / "bank.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bank_post.main() == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "not made" in captured.err
 
 
 def test_bank_post_fails_without_a_figure(tmp_path, monkeypatch, capsys):
