@@ -157,11 +157,13 @@ echo "bias_current $&current"
 
 
 def bank(decks, work):
-    """Feedback capacitance of the drawn sump/outn bank at every code, from the bank testbench's
-    own deck, so that the model and the bank rows read one measurement."""
+    """Feedback capacitance of the drawn sump/outn bank and the sump node's own capacitance at
+    every code, from the bank testbench's own deck, so that the model and the bank rows read one
+    measurement."""
     body = decks.project("benches/bank.sp").splitlines()[1:]
     run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
-    return [float(value) for value in read_bank(work / "bank.txt", CODES)["sump_outn"]]
+    banks = read_bank(work / "bank.txt", CODES)
+    return [float(value) for value in banks["sump_outn"]], [float(value) for value in banks["sump_node"]]
 
 
 def ota(decks, work, current):
@@ -216,7 +218,7 @@ def main():
     values.update(devices(decks, work))
     current = bias(decks, work)
     values["bias_current_a"] = current
-    values["bank_f"] = bank(decks, work)
+    values["bank_f"], values["bank_node_f"] = bank(decks, work)
     values.update(ota(decks, work, current))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
@@ -225,6 +227,8 @@ def main():
     for code in (7, 15, 31, 47):
         step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]
         print(f"bank step from code {code} to {code + 1}: {step:.2f} units")
+    extra = np.array(values["bank_node_f"]) - np.array(values["bank_f"])
+    print(f"summing node beyond the bank: {extra.min() * 1e12:.3f} to {extra.max() * 1e12:.3f} pF")
 
     # the model, read back from the file it runs on
     parameters = load(work / "parameters.json")

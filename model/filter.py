@@ -3,6 +3,11 @@
 Differential half circuit. Each integrator has a summing node x and an inverted output u = -A(s) x,
 the banks and local resistors run from u back to x, and the stages pass on -u through the
 crossed input resistors. The channel's output is -u3.
+
+A bank of feedback capacitance C_fb to its own output and C_x to the other output gives
+s (C_fb + C_x) x - s (C_fb - C_x) u at its summing node. The channel's c is the bank's C_fb - C_x,
+and c_node is the rest of the node's own capacitance: 2 C_x, plates and wiring to ground and the
+OTA's input.
 """
 
 import math
@@ -28,6 +33,9 @@ class Channel:
     c_3: float
     ota: Ota
     r_source: float = 50.0
+    c_node_1: float = 0.0
+    c_node_2: float = 0.0
+    c_node_3: float = 0.0
 
     def resistors(self):
         """Each resistor pair as (name, value, summing node, node at its far end)."""
@@ -43,13 +51,17 @@ class Channel:
     def capacitors(self):
         return [self.c_1, self.c_2, self.c_3]
 
+    def node_capacitors(self):
+        return [self.c_node_1, self.c_node_2, self.c_node_3]
+
     def system(self, s):
         """Matrix M and input column b of M [x1 x2 x3 u1 u2 u3] = b * v_in at one complex frequency.
 
         Element values may be arrays of draws; M then carries their shape ahead of its own.
         """
         shape = np.broadcast_shapes(*(np.shape(value) for value in
-                                      [r for _, r, _, _ in self.resistors()] + self.capacitors()))
+                                      [r for _, r, _, _ in self.resistors()] + self.capacitors()
+                                      + self.node_capacitors()))
         m = np.zeros(shape + (6, 6), dtype=complex)
         b = np.zeros(shape + (6,), dtype=complex)
         for _, r, node, far in self.resistors():
@@ -60,8 +72,8 @@ class Channel:
             else:
                 sign, stage = far
                 m[..., node, 3 + stage] += g if sign == "u" else -g
-        for stage, c in enumerate(self.capacitors()):
-            m[..., stage, stage] -= s * np.asarray(c)
+        for stage, (c, c_node) in enumerate(zip(self.capacitors(), self.node_capacitors())):
+            m[..., stage, stage] -= s * (np.asarray(c) + np.asarray(c_node))
             m[..., stage, 3 + stage] += s * np.asarray(c)
         gain = self.ota.gain(s)
         for stage in range(3):

@@ -32,17 +32,20 @@ def search(parameters, ota=None, offset=None, switch=True):
 
     def decide(code):
         c = parameters.bank(code)
-        ramp = replica.ramp(V_REF, PERIOD, resistance, c, ota)
+        ramp = replica.ramp(V_REF, PERIOD, resistance, c, ota, parameters.node(code) - c)
         return ramp > calibration.THRESHOLD_RATIO * V_REF + offset
 
     return calibration.search(decide)
 
 
 def channel(parameters, code, ota=None):
+    """Every stage is the same drawn core, so each carries the bank's and the summing node's
+    capacitance of the code."""
     c = parameters.bank(code)
+    c_node = parameters.node(code) - c
     r = parameters.r_unit
     return Channel(r_in=parameters.r_in, r_feedback=parameters.r_feedback, r_2=r, r_q=r, r_3=r, r_4=r, c_1=c, c_2=c, c_3=c,
-                   ota=parameters.ota if ota is None else ota)
+                   ota=parameters.ota if ota is None else ota, c_node_1=c_node, c_node_2=c_node, c_node_3=c_node)
 
 
 def calibrated_cutoff(parameters):
@@ -77,6 +80,7 @@ def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
     """
     k = calibration.THRESHOLD_RATIO
     c = parameters.bank(code)
+    c_node = parameters.node(code) - c
     lines = {}
 
     ideal_code, _ = search(parameters, ota=IDEAL_OTA, offset=0.0, switch=False)
@@ -87,7 +91,7 @@ def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
 
     # the ramp falls short by the OTA's error, so the search settles on a smaller C
     ratio = (replica.ideal_ramp(V_REF, PERIOD, 3 * parameters.r_unit, c)
-             / replica.ramp(V_REF, PERIOD, 3 * parameters.r_unit, c, parameters.ota))
+             / replica.ramp(V_REF, PERIOD, 3 * parameters.r_unit, c, parameters.ota, c_node))
     lines["replica OTA gain and GBW"] = (ratio - 1) * 100
     lines["filter OTA gain and GBW"] = (f3db(channel(parameters, code)) / f3db(channel(parameters, code, IDEAL_OTA))
                                         - 1) * 100

@@ -28,6 +28,7 @@ class Parameters:
     c_unit: float
     c_unit_sigma: float
     bank_f: tuple
+    bank_node_f: tuple
     r_switch: float
     comparator_offset_v: float
     ota_a0: float
@@ -45,6 +46,13 @@ class Parameters:
         if not 0 <= code < CODES:
             raise ValueError(f"code {code} outside 0 to {CODES - 1}")
         return self.bank_f[code]
+
+    def node(self, code):
+        """The summing node's own capacitance at a code, the diagonal term of the node equations:
+        its bank, its coupling to the other output, its plates and wiring to ground and the OTA's input."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+        return self.bank_node_f[code]
 
     @property
     def ota(self):
@@ -69,14 +77,16 @@ def load(path):
     unknown = sorted(data.keys() - names)
     if missing or unknown:
         raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
-    for name in ("bank_f",):
+    for name in ("bank_f", "bank_node_f"):
         table = data[name]
         if (not isinstance(table, list) or len(table) != CODES
                 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-                           for value in table)):
+                           and math.isfinite(value) for value in table)):
             raise ParameterError(f"{path}: {name} must list {CODES} positive capacitances, one a code")
         data[name] = tuple(float(value) for value in table)
-    for name in names - {"corner", "bank_f"}:
+    if any(node <= bank for node, bank in zip(data["bank_node_f"], data["bank_f"])):
+        raise ParameterError(f"{path}: bank_node_f must exceed bank_f at every code")
+    for name in names - {"corner", "bank_f", "bank_node_f"}:
         value = data[name]
         if isinstance(value, str) and value == "inf" and name == "ota_second_pole_hz":
             data[name] = value = math.inf
@@ -96,6 +106,7 @@ def load(path):
 def save(parameters, path):
     data = asdict(parameters)
     data["bank_f"] = list(data["bank_f"])
+    data["bank_node_f"] = list(data["bank_node_f"])
     if math.isinf(data["ota_second_pole_hz"]):
         data["ota_second_pole_hz"] = "inf"
     pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -17,6 +18,7 @@ C = 3.183e-12
 def nominal(**changes):
     values = dict(corner="tt", temperature_c=27.0, vdd=1.2, bias_current_a=10e-6, r_unit=5e3, r_unit_sigma=10.0, r_in=1902.0,
                   r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((48 + code) * 35.4e-15 for code in range(64)),
+                  bank_node_f=tuple((48 + code) * 35.4e-15 + 0.9e-12 for code in range(64)),
                   r_switch=1e-6, comparator_offset_v=0.0, ota_a0=1e7,
                   ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_noise_white=8e-9,
                   ota_flicker_corner_hz=0.0)
@@ -59,6 +61,28 @@ def test_gbw_lowers_the_cutoff():
     assert f3db(slow) < 0.97 * f3db(butterworth_channel(R, C, 2.0, IDEAL))
 
 
+def test_summing_node_capacitance_adds_to_the_diagonal_only():
+    ota = Ota(1e3, 100e6, 400e6, 0)
+    plain = butterworth_channel(R, C, 2.0, ota)
+    loaded = dataclasses.replace(plain, c_node_1=1e-12, c_node_2=2e-12, c_node_3=3e-12)
+    s = 2j * math.pi * 10e6
+    difference = loaded.system(s)[0] - plain.system(s)[0]
+    assert np.allclose(difference, np.diag([-s * 1e-12, -s * 2e-12, -s * 3e-12, 0, 0, 0]), rtol=0, atol=1e-15)
+    assert np.array_equal(loaded.system(s)[1], plain.system(s)[1])
+    # an ota that holds the summing node at ground leaves its capacitance without effect
+    assert f3db(dataclasses.replace(loaded, ota=IDEAL)) == pytest.approx(f3db(dataclasses.replace(plain, ota=IDEAL)),
+                                                                           rel=1e-6)
+
+
+def test_channel_of_the_parameters_carries_the_summing_node():
+    parameters = nominal()
+    channel = illtrim.channel(parameters, 30)
+    assert channel.c_1 == parameters.bank(30)
+    assert channel.c_node_1 == channel.c_node_2 == channel.c_node_3 == pytest.approx(0.9e-12)
+    with pytest.raises(ValueError):
+        parameters.node(64)
+
+
 def test_one_resistor_pair_noise_is_4ktr():
     channel = butterworth_channel(R, C, 2.0, IDEAL)
     contributions = channel.noise_contributions([1e3], 300.0)
@@ -71,6 +95,16 @@ def test_ideal_replica_ramp():
     period = 1 / 27e6
     assert replica.ramp(0.7, period, 3 * R, C, IDEAL) == pytest.approx(0.7 * period / (3 * R * C), rel=1e-6)
     assert replica.ramp(0.7, period, 3 * R, C, Ota(1e3, 100e6, math.inf, 0)) < 0.98 * 0.7 * period / (3 * R * C)
+
+
+def test_replica_summing_node_holds_no_charge_with_an_ideal_ota():
+    period = 1 / 27e6
+    ideal = 0.7 * period / (3 * R * C)
+    assert replica.ramp(0.7, period, 3 * R, C, IDEAL, 2e-12) == pytest.approx(ideal, rel=1e-6)
+    slow = Ota(1e3, 100e6, 400e6, 0)
+    assert replica.ramp(0.7, period, 3 * R, C, slow, 0.0) == replica.ramp(0.7, period, 3 * R, C, slow)
+    assert replica.ramp(0.7, period, 3 * R, C, slow, 2e-12) != pytest.approx(replica.ramp(0.7, period, 3 * R, C, slow),
+                                                                           rel=1e-6)
 
 
 def test_ota_fit_recovers_two_poles():
@@ -115,6 +149,12 @@ def test_parameter_file_round_trip(tmp_path):
     lambda data: data.update(c_unit=-1e-15),
     lambda data: data.update(extra=1),
     lambda data: data.update(bank_f=[35.4e-15] * 63),
+    lambda data: data.pop("bank_node_f"),
+    lambda data: data.update(bank_node_f=data["bank_node_f"][:63]),
+    lambda data: data.update(bank_node_f=data["bank_node_f"][:63] + ["nan"]),
+    lambda data: data.update(bank_node_f=data["bank_node_f"][:63] + [-1e-12]),
+    lambda data: data.update(bank_node_f=data["bank_f"]),
+    lambda data: data.update(bank_node_f=data["bank_f"], bank_f=data["bank_node_f"]),
     lambda data: data.update(ota_a0=float("inf")),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
