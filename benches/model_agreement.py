@@ -191,10 +191,10 @@ wrdata ota_noise.txt onoise_spectrum
     run(work, "ota", deck)
     gain = read_table(work / "ota_gain.txt", ["re", "im"])
     noise = read_table(work / "ota_noise.txt", ["onoise"])
-    a0, gbw, second = fit(gain["x"], gain["re"] + 1j * gain["im"])
+    a0, gbw, second, zero = fit(gain["x"], gain["re"] + 1j * gain["im"])
     low, high = (float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"])) for f in NOISE_FREQUENCIES)
     white, corner = fit_noise(NOISE_FREQUENCIES[0], low, NOISE_FREQUENCIES[1], high)
-    return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second),
+    return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second), "ota_zero_hz": float(zero),
             "ota_noise_white": white, "ota_flicker_corner_hz": corner}
 
 
@@ -224,6 +224,7 @@ def main():
     save(Parameters(**values), work / "parameters.json")
     print(f"bias_current_ua = {current * 1e6:.6g}")
     print(f"ota_gbw_mhz = {values['ota_gbw_hz'] / 1e6:.6g}")
+    print(f"ota second pole {values['ota_second_pole_hz'] / 1e6:.6g} MHz, zero {values['ota_zero_hz'] / 1e6:.6g} MHz")
     for code in (7, 15, 31, 47):
         step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]
         print(f"bank step from code {code} to {code + 1}: {step:.2f} units")

@@ -1,4 +1,4 @@
-"""Two-pole OTA: A(s) = A0 / ((1 + s/p1) (1 + s/p2)), and its input noise density."""
+"""Two-pole OTA with a zero: A(s) = A0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)), and its input noise density."""
 
 import math
 from dataclasses import dataclass
@@ -13,13 +13,15 @@ class Ota:
     second_pole_hz: float
     noise_white: float
     flicker_corner_hz: float = 0.0
+    zero_hz: float = math.inf
 
     @property
     def first_pole_hz(self):
         return self.gbw_hz / self.a0
 
     def gain(self, s):
-        return self.a0 / ((1 + s / (2 * math.pi * self.first_pole_hz)) * (1 + s / (2 * math.pi * self.second_pole_hz)))
+        return (self.a0 * (1 + s / (2 * math.pi * self.zero_hz))
+                / ((1 + s / (2 * math.pi * self.first_pole_hz)) * (1 + s / (2 * math.pi * self.second_pole_hz))))
 
     def noise_density(self, f):
         """Input-referred density in V/rtHz: white floor with a 1/f rise below the corner."""
@@ -28,12 +30,13 @@ class Ota:
 
 
 def fit(freq, response, low=1e3, high=10e6):
-    """A0 at `low`, then GBW and the second pole from 1/A at `high`.
+    """A0 at `low`, then GBW and either the second pole or the zero from 1/A at `high`.
 
-    For the two-pole OTA, 1/A(jw) is close to 1/A0 + jw/wu - w^2/(wu p2), so the imaginary part
-    gives wu and the real part's fall below 1/A0 gives p2. A real part above 1/A0 is a phase advance
-    (the nulling resistor's zero ahead of the second pole), and the second pole is then taken as
-    out of the band.
+    For the OTA above, 1/A(jw) is close to 1/A0 + jw/wu - w^2/(wu p2) + w^2/(wu z), so the imaginary
+    part gives wu and the real part's departure from 1/A0 gives the net of p2 and z. A fall below
+    1/A0 is a phase lag, taken as the second pole with the zero out of the band. A rise above it is
+    a phase advance (the nulling resistor's zero ahead of the second pole), taken as the zero with
+    the second pole out of the band.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -50,7 +53,8 @@ def fit(freq, response, low=1e3, high=10e6):
     unity = omega / inverse.imag
     excess = 1 / a0 - inverse.real
     second = omega ** 2 / (unity * excess) / (2 * math.pi) if excess > 0 else math.inf
-    return a0, unity / (2 * math.pi), second
+    zero = omega ** 2 / (unity * -excess) / (2 * math.pi) if excess < 0 else math.inf
+    return a0, unity / (2 * math.pi), second, zero
 
 
 def fit_noise(f_low, density_low, f_high, density_high):

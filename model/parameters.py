@@ -34,6 +34,7 @@ class Parameters:
     ota_a0: float
     ota_gbw_hz: float
     ota_second_pole_hz: float
+    ota_zero_hz: float
     ota_noise_white: float
     ota_flicker_corner_hz: float
 
@@ -57,11 +58,12 @@ class Parameters:
     @property
     def ota(self):
         return Ota(self.ota_a0, self.ota_gbw_hz, self.ota_second_pole_hz, self.ota_noise_white,
-                   self.ota_flicker_corner_hz)
+                   self.ota_flicker_corner_hz, self.ota_zero_hz)
 
 
 POSITIVE = {"bias_current_a", "r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
-            "ota_noise_white"}
+            "ota_zero_hz", "ota_noise_white"}
+OUT_OF_BAND = {"ota_second_pole_hz", "ota_zero_hz"}
 NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz"}
 
 
@@ -88,7 +90,7 @@ def load(path):
         raise ParameterError(f"{path}: bank_node_f must exceed bank_f at every code")
     for name in names - {"corner", "bank_f", "bank_node_f"}:
         value = data[name]
-        if isinstance(value, str) and value == "inf" and name == "ota_second_pole_hz":
+        if isinstance(value, str) and value == "inf" and name in OUT_OF_BAND:
             data[name] = value = math.inf
         if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
             raise ParameterError(f"{path}: {name} is not a number")
@@ -96,7 +98,7 @@ def load(path):
             raise ParameterError(f"{path}: {name} must be positive")
         if name in NON_NEGATIVE and value < 0:
             raise ParameterError(f"{path}: {name} must not be negative")
-        if math.isinf(value) and name != "ota_second_pole_hz":
+        if math.isinf(value) and name not in OUT_OF_BAND:
             raise ParameterError(f"{path}: {name} is infinite")
     if not isinstance(data["corner"], str) or not data["corner"]:
         raise ParameterError(f"{path}: corner must be named")
@@ -107,6 +109,7 @@ def save(parameters, path):
     data = asdict(parameters)
     data["bank_f"] = list(data["bank_f"])
     data["bank_node_f"] = list(data["bank_node_f"])
-    if math.isinf(data["ota_second_pole_hz"]):
-        data["ota_second_pole_hz"] = "inf"
+    for name in OUT_OF_BAND:
+        if math.isinf(data[name]):
+            data[name] = "inf"
     pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")

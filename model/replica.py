@@ -1,10 +1,10 @@
-"""Replica ramp of one bit trial, from the integrator's state equations with the two-pole OTA.
+"""Replica ramp of one bit trial, from the integrator's state equations with the OTA of the filter.
 
-States: the charge on the summing node, Q = C (x - u) + C_node x, and the OTA's poles y1, y2
-with u = y2, so that x = (Q + C u) / (C + C_node). C is the bank's feedback capacitance and
-C_node the rest of the summing node's own capacitance, as in the filter's node equations. While
-the steering switches pass the reference, Q rises by G (V - x) with G = 1 / (3R + Ron); otherwise
-the summing node floats and Q holds.
+States: the charge on the summing node, Q = C (x - u) + C_node x, and the OTA's own states y,
+with u = -A(s) x. C is the bank's feedback capacitance and C_node the rest of the summing node's
+own capacitance, as in the filter's node equations, so that x = Q / C_t + k u with C_t = C + C_node
+and k = C / C_t. While the steering switches pass the reference, Q rises by G (V - x) with
+G = 1 / (3R + Ron); otherwise the summing node floats and Q holds.
 """
 
 import math
@@ -13,25 +13,46 @@ import numpy as np
 from scipy.linalg import expm
 
 
-def _matrices(ota, c, c_node, g):
-    """d/dt state = a state + b V, with x = Q / C_t + k u, C_t = C + C_node and k = C / C_t.
-    With the second pole out of the band, y2 is y1."""
+def ota_states(ota):
+    """dy/dt = a y + b x and u = c y + d x for u = -A(s) x.
+
+    y1 is the first pole's output, y2 the second pole's (absent when it is out of the band), and
+    the zero adds the derivative of the last one, u = w + dw/dt / (2 pi z).
+    """
     tau1 = 1 / (2 * math.pi * ota.first_pole_hz)
+    tau_zero = 0.0 if math.isinf(ota.zero_hz) else 1 / (2 * math.pi * ota.zero_hz)
+    if math.isinf(ota.second_pole_hz):
+        a = np.array([[-1 / tau1]])
+        b = np.array([-ota.a0 / tau1])
+    else:
+        tau2 = 1 / (2 * math.pi * ota.second_pole_hz)
+        a = np.array([[-1 / tau1, 0.0], [1 / tau2, -1 / tau2]])
+        b = np.array([-ota.a0 / tau1, 0.0])
+    c = np.zeros(len(b))
+    c[-1] = 1.0
+    c = c + tau_zero * a[-1]
+    d = tau_zero * b[-1]
+    return a, b, c, d
+
+
+def _matrices(ota, c, c_node, g):
+    """d/dt [Q, y] = a [Q, y] + b V, and the row that gives u from [Q, y]."""
     total = c + c_node
     k = c / total
-    if math.isinf(ota.second_pole_hz):
-        a = np.array([
-            [-g / total, -g * k],
-            [-ota.a0 / (tau1 * total), -(1 + ota.a0 * k) / tau1],
-        ])
-        return a, np.array([g, 0.0])
-    tau2 = 1 / (2 * math.pi * ota.second_pole_hz)
-    a = np.array([
-        [-g / total, 0.0, -g * k],
-        [-ota.a0 / (tau1 * total), -1 / tau1, -ota.a0 * k / tau1],
-        [0.0, 1 / tau2, -1 / tau2],
-    ])
-    return a, np.array([g, 0.0, 0.0])
+    ota_a, ota_b, ota_c, ota_d = ota_states(ota)
+
+    # u = (c y + d Q / C_t) / (1 - d k), then x = Q / C_t + k u
+    output = np.concatenate(([ota_d / total], ota_c)) / (1 - ota_d * k)
+    node = np.concatenate(([1 / total], np.zeros(len(ota_c)))) + k * output
+
+    n = len(output)
+    a = np.zeros((n, n))
+    a[0] = -g * node
+    a[1:] = np.outer(ota_b, node)
+    a[1:, 1:] += ota_a
+    b = np.zeros(n)
+    b[0] = g
+    return a, b, output
 
 
 def _step(state, a, b, v, duration):
@@ -51,16 +72,16 @@ def ramp(v_ref, period, r_series, c, ota, c_node=0.0):
     Sequence from the reset phase: half a period crossed (pre-ramp), half a period and one period
     held, one period forward, one period held. The integrator inverts, so the ramp is the fall of u.
     """
-    on_a, on_b = _matrices(ota, c, c_node, 1 / r_series)
-    off_a, off_b = _matrices(ota, c, c_node, 0.0)
+    on_a, on_b, output = _matrices(ota, c, c_node, 1 / r_series)
+    off_a, off_b, _ = _matrices(ota, c, c_node, 0.0)
     state = np.zeros(len(on_b))
     state = _step(state, off_a, off_b, 0.0, period / 2)
     state = _step(state, on_a, on_b, -v_ref, period / 2)
     state = _step(state, off_a, off_b, 0.0, period)
-    start = state[-1]
+    start = output @ state
     state = _step(state, on_a, on_b, v_ref, period)
     state = _step(state, off_a, off_b, 0.0, period)
-    return start - state[-1]
+    return start - output @ state
 
 
 def ideal_ramp(v_ref, period, r_series, c):

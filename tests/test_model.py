@@ -20,7 +20,7 @@ def nominal(**changes):
                   r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((48 + code) * 35.4e-15 for code in range(64)),
                   bank_node_f=tuple((48 + code) * 35.4e-15 + 0.9e-12 for code in range(64)),
                   r_switch=1e-6, comparator_offset_v=0.0, ota_a0=1e7,
-                  ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_noise_white=8e-9,
+                  ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_zero_hz=math.inf, ota_noise_white=8e-9,
                   ota_flicker_corner_hz=0.0)
     values.update(changes)
     return Parameters(**values)
@@ -110,10 +110,29 @@ def test_replica_summing_node_holds_no_charge_with_an_ideal_ota():
 def test_ota_fit_recovers_two_poles():
     ota = Ota(1000.0, 150e6, 400e6, 0)
     freq = np.geomspace(10, 1e9, 400)
-    a0, gbw, second = fit(freq, ota.gain(2j * math.pi * freq))
+    a0, gbw, second, zero = fit(freq, ota.gain(2j * math.pi * freq))
     assert a0 == pytest.approx(1000, rel=1e-3)
     assert gbw == pytest.approx(150e6, rel=0.01)
     assert second == pytest.approx(400e6, rel=0.05)
+    assert math.isinf(zero)
+
+
+def test_ota_fit_recovers_a_phase_advance():
+    ota = Ota(1000.0, 110e6, math.inf, 0, zero_hz=330e6)
+    freq = np.geomspace(10, 1e9, 400)
+    a0, gbw, second, zero = fit(freq, ota.gain(2j * math.pi * freq))
+    assert gbw == pytest.approx(110e6, rel=0.01)
+    assert math.isinf(second)
+    assert zero == pytest.approx(330e6, rel=0.05)
+
+
+@pytest.mark.parametrize("ota", [Ota(1e3, 100e6, math.inf, 0), Ota(1e3, 100e6, 400e6, 0),
+                                 Ota(1e3, 100e6, math.inf, 0, zero_hz=330e6), Ota(1e3, 100e6, 400e6, 0, zero_hz=330e6)])
+def test_replica_ota_states_give_the_ota_gain(ota):
+    a, b, c, d = replica.ota_states(ota)
+    for f in (1e5, 10e6, 100e6):
+        s = 2j * math.pi * f
+        assert c @ np.linalg.solve(s * np.eye(len(b)) - a, b) + d == pytest.approx(-ota.gain(s), rel=1e-9)
 
 
 def test_ota_fit_fails_on_a_flat_response():
@@ -141,6 +160,8 @@ def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     save(nominal(), path)
     assert load(path) == nominal()
+    save(nominal(ota_zero_hz=330e6), path)
+    assert load(path) == nominal(ota_zero_hz=330e6)
 
 
 @pytest.mark.parametrize("change", [
@@ -156,6 +177,9 @@ def test_parameter_file_round_trip(tmp_path):
     lambda data: data.update(bank_node_f=data["bank_f"]),
     lambda data: data.update(bank_node_f=data["bank_f"], bank_f=data["bank_node_f"]),
     lambda data: data.update(ota_a0=float("inf")),
+    lambda data: data.pop("ota_zero_hz"),
+    lambda data: data.update(ota_zero_hz=-330e6),
+    lambda data: data.update(ota_zero_hz="330 MHz"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     path = tmp_path / "parameters.json"
