@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import illtrim  # noqa: E402
 from model.__main__ import report  # noqa: E402
-from model.ota import fit, fit_noise  # noqa: E402
+from model.ota import Ota, fit, fit_noise, referred_to_input  # noqa: E402
 from model.parameters import ParameterError, Parameters, load, save  # noqa: E402
 
 MISMATCH_COPIES = 200
@@ -166,9 +166,23 @@ def bank(decks, work):
     return [float(value) for value in banks["sump_outn"]], [float(value) for value in banks["sump_node"]]
 
 
-def ota(decks, work, current):
-    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture, fed
-    with the bias cell's current of this corner rather than the testbench's 10 uA."""
+def quiet_feedback():
+    """The noiseless resistor across each bank of the ota fixture's quiet integrator."""
+    text = (ROOT / "benches" / "ota_fixture.sp").read_text()
+    found = re.search(r"^\.subckt quiet\b.*?^rfp_i\s+sump_i\s+outn_i\s+(\d+)k\s+noisy=0\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError("benches/ota_fixture.sp has no noiseless feedback resistor in its quiet integrator")
+    return float(found.group(1)) * 1e3
+
+
+def ota(decks, work, current, bank_f, node_f):
+    """A0, GBW, second pole or zero and noise density of the OTA in the ota testbench's own
+    fixture, fed with the bias cell's current of this corner rather than the testbench's 10 uA.
+
+    The quiet integrator holds code 0, and its summing node carries its own capacitance besides the
+    bank, so its noise gain rises above one from about 1 MHz. Its output noise is referred to the
+    OTA's input through that loop before the fit."""
     deck = f"""model ota
 {decks.header}
 {decks.project("benches/ota_fixture.sp")}
@@ -192,8 +206,15 @@ wrdata ota_noise.txt onoise_spectrum
     gain = read_table(work / "ota_gain.txt", ["re", "im"])
     noise = read_table(work / "ota_noise.txt", ["onoise"])
     a0, gbw, second, zero = fit(gain["x"], gain["re"] + 1j * gain["im"])
-    low, high = (float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"])) for f in NOISE_FREQUENCIES)
-    white, corner = fit_noise(NOISE_FREQUENCIES[0], low, NOISE_FREQUENCIES[1], high)
+    fitted = Ota(a0, gbw, second, 0.0, zero_hz=zero)
+    conductance = 1 / quiet_feedback()
+    densities = []
+    for f in NOISE_FREQUENCIES:
+        s = 2j * math.pi * f
+        feedback = (conductance + s * bank_f[0]) / (conductance + s * node_f[0])
+        output = float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"]))
+        densities.append(referred_to_input(output, fitted.gain(s), feedback))
+    white, corner = fit_noise(NOISE_FREQUENCIES[0], densities[0], NOISE_FREQUENCIES[1], densities[1])
     return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second), "ota_zero_hz": float(zero),
             "ota_noise_white": white, "ota_flicker_corner_hz": corner}
 
@@ -219,7 +240,7 @@ def main():
     current = bias(decks, work)
     values["bias_current_a"] = current
     values["bank_f"], values["bank_node_f"] = bank(decks, work)
-    values.update(ota(decks, work, current))
+    values.update(ota(decks, work, current, values["bank_f"], values["bank_node_f"]))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
     print(f"bias_current_ua = {current * 1e6:.6g}")

@@ -57,6 +57,12 @@ def fit(freq, response, low=1e3, high=10e6):
     return a0, unity / (2 * math.pi), second, zero
 
 
+def referred_to_input(output_density, gain, feedback):
+    """Input noise density of an OTA whose output density is measured in a loop of feedback factor
+    beta: v_out = A e / (1 + A beta), so e = |v_out| |1 + A beta| / |A|."""
+    return abs(output_density) * abs(1 + gain * feedback) / abs(gain)
+
+
 def fit_noise(f_low, density_low, f_high, density_high):
     """White floor and 1/f corner from densities at two frequencies (V/rtHz)."""
     if not 0 < f_low < f_high or density_low <= 0 or density_high <= 0:

@@ -7,7 +7,7 @@ import pytest
 
 from model import calibration, illtrim, replica
 from model.filter import BOLTZMANN, butterworth_channel, f3db
-from model.ota import Ota, fit, fit_noise
+from model.ota import Ota, fit, fit_noise, referred_to_input
 from model.parameters import ParameterError, Parameters, load, save
 
 IDEAL = illtrim.IDEAL_OTA
@@ -147,6 +147,14 @@ def test_noise_fit():
     assert corner == pytest.approx(2e5)
     with pytest.raises(ValueError):
         fit_noise(1e6, 1e-8, 1e5, 1e-8)
+
+
+def test_noise_referred_through_the_loop():
+    # a summing node that carries as much again as its bank doubles the noise gain of a fast loop
+    assert referred_to_input(10e-9, 1e9, 1.0) == pytest.approx(10e-9)
+    assert referred_to_input(10e-9, 1e9, 0.5) == pytest.approx(5e-9)
+    # open loop the output carries the ota's gain
+    assert referred_to_input(10e-9, 1e3, 0.0) == pytest.approx(10e-12)
 
 
 def test_image_rejection_falls_with_mismatch():
