@@ -147,19 +147,21 @@ Model
 
 The Python model in model/ predicts the calibrated cutoff from block figures that its testbench
 (the model bench) measures at the same corner: the rppd unit, Rin and Rf with their mismatch
-over 200 copies, the cap_cmim unit, the drawn bank's feedback capacitance at each of the 64
-codes, the replica's steering switch, the OTA's gain in the ota testbench's own fixture (A0,
-unity-gain frequency and a second pole from the phase at 10 MHz) with its input noise, the
-comparator's offset and the bias cell's output current. It runs the search on the replica's
+over 200 copies, the cap_cmim unit, the drawn bank's feedback capacitance and the summing
+node's own capacitance at each of the 64 codes, the replica's steering switch, the OTA's gain
+in the ota testbench's own fixture (A0, unity-gain frequency and a second pole or a zero from
+the phase at 10 MHz) with its input noise, the comparator's offset and the bias cell's output
+current. It runs the search on the replica's
 state equations over the bit's clock phases, takes the -3 dB point from the filter's node
 equations with a two-pole OTA in each integrator, and compares it with a transistor
 calibration and AC run in the same testbench (cutoff_error_pct). It also gives the error budget line by line, the input-referred noise from
 every resistor and OTA, and image rejection over 10,000 draws of R and C mismatch.
 
 The OTA and the bank are measured at the bias cell's current of the corner, which runs from
-6.8 uA at slow_cold to 15.6 uA at fast_hot. The model leaves out the summing node's own
-capacitance, the OTA's output resistance and the coupling between the channels, and it agrees
-with the transistors to within 1 % at every corner (model_agreement row).
+6.8 uA at slow_cold to 15.6 uA at fast_hot. The summing node's capacitance is measured with the
+OTA open loop at AC, as it runs in the filter, and it adds 1.0 to 2.3 pF to each bank's own
+diagonal term. The model leaves out the OTA's output resistance and the coupling between the
+channels, which leaves its cutoff 0.2 to 1.5 % above the transistors' (model_agreement row).
 
 Calibration
 -----------

@@ -16,8 +16,8 @@ from scipy.linalg import expm
 def ota_states(ota):
     """dy/dt = a y + b x and u = c y + d x for u = -A(s) x.
 
-    y1 is the first pole's output, y2 the second pole's (absent when it is out of the band), and
-    the zero adds the derivative of the last one, u = w + dw/dt / (2 pi z).
+    y1 is the first pole's output and y2 the second pole's (absent when it is out of the band).
+    With w the last of them, the zero gives u = w + dw/dt / (2 pi z).
     """
     tau1 = 1 / (2 * math.pi * ota.first_pole_hz)
     tau_zero = 0.0 if math.isinf(ota.zero_hz) else 1 / (2 * math.pi * ota.zero_hz)

@@ -1,6 +1,22 @@
 # Model against the transistors
 
-The model bench (benches/model_agreement.py) measures R, the unit C and their mismatch, the drawn bank's capacitance at every code, the replica's steering switch, the OTA in the ota testbench's own fixture and the comparator's offset at each corner. The bank's capacitance is that of the sump/outn bank, taken from the bank testbench's own deck (benches/bank.sp), so the model and the bank rows read one measurement. The model then searches the code on the replica's state equations and takes the cutoff at that code from the filter's node equations with a two-pole OTA in each integrator. The bench compares it with a transistor calibration and AC run of the same corner. The model_agreement row allows 2 %.
+The model bench (benches/model_agreement.py) measures R, the unit C and their mismatch, the drawn bank at every code, the replica's steering switch, the OTA in the ota testbench's own fixture and the comparator's offset at each corner. The bank's two figures per code come from the bank testbench's own deck (benches/bank.sp), so the model and the bank rows read one measurement: the feedback capacitance of the sump/outn bank (bank_f, the off-diagonal term of the node equations) and the sump node's own capacitance (bank_node_f, the diagonal term). The model then searches the code on the replica's state equations and takes the cutoff at that code from the filter's node equations with the fitted OTA in each integrator. The bench compares it with a transistor calibration and AC run of the same corner. The model_agreement row allows 2 %.
+
+## Summing node
+
+In the differential half circuit a bank with feedback capacitance C_fb to its own output and C_x to the other output puts s (C_fb + C_x) x - s (C_fb - C_x) u on its summing node x. The summing node also carries its plates and wiring to ground, its coupling to the other summing node and the OTA's input. The redrawn array's grounded tracks and trunks raised the summing node's capacitance to ground, and every plate that is on brings its own share, so the diagonal is now well above the bank's feedback capacitance.
+
+The bank testbench measures the diagonal on a second integrator_iq fed from two spare outputs of the bias cell. Its summing nodes are driven in antiphase through large capacitors, its outputs are held at AC ground, and the OTA's drive pins reach the outputs only through 1 kH inductors. The OTA then runs open loop at AC and its drive pins swing -A times the input, as in the filter, while at DC the inductors close the loop and the CMFB senses what the OTA drives. The diagonal is the imaginary part of the summing-node current over its drive at 1 MHz.
+
+| corner | summing node, codes 0 to 63 | beyond the bank | at the calibrated code |
+|---|---|---|---|
+| tt | 3.03 to 6.53 pF | 1.05 to 2.28 pF | 1.86 pF (code 30) |
+| slow_cold | 3.15 to 6.86 pF | 1.00 to 2.23 pF | 1.32 pF (code 16) |
+| fast_hot | 2.92 to 6.20 pF | 1.10 to 2.34 pF | 1.79 pF (code 48) |
+
+The figures are those of the model bench at commit 2b5a8de (`signoff sim signoff/illtrim.toml model --corner tt,slow_cold,fast_hot --samples 0`, extracted core). The diagonal is a capacitance. The same deck at 10 MHz reads within 17 fF (0.6 %) of 1 MHz at every code and corner, and at tt the real part of the current stays below 2.5 % of the imaginary part at codes 0, 30 and 63 at both frequencies (hand runs of the deck, not kept).
+
+With the drive pins joined to held outputs instead, as in attempt 2, the same node at tt and code 30 reads 5.69 pF at 1 MHz and 5.02 pF at 10 MHz, against 4.94 and 4.93 pF open loop. A held output leaves the first stage free to swing, which multiplies the input pair's gate-drain capacitance, and that share falls with frequency. In closed-loop use the first stage barely moves, and the reverse transfer from the drive pins to the summing node cancels the held share.
 
 ## Attempts
 
@@ -11,17 +27,22 @@ The model bench (benches/model_agreement.py) measures R, the unit C and their mi
 | 3 | bank at every code with the Q half held, no summing node capacitance | 0.29 to 0.49 % | 0.15 to 0.41 % | 2.37 to 2.67 % |
 | 4 | as 3, OTA fitted with 2.5 kohm a side of extra load | worse at every corner | | |
 | 5 | as 3, OTA fixture and bank run at the bias cell's current of the corner | 0.15 to 0.36 % | 0.12 to 0.15 % | 0.45 to 0.76 % |
+| 5, redrawn array | as 5, on the array with one bank a row and grounded tracks | 2.76 to 2.79 % | 1.65 % | 2.6 to 3.6 % |
+| 6 | summing node's own capacitance per code on the diagonal of every stage and in the replica | 2.24 to 2.27 % | 2.66 to 2.71 % | 0.47 to 0.53 % |
+| 7 | as 6, the OTA's phase advance fitted as a zero | 1.16 to 1.20 % | 1.41 to 1.45 % | 0.20 to 0.26 % |
 
-Attempt 3 is the figure of the whole sign-off run of signoff/illtrim.toml at commit b403b2f (`signoff run`, extracted core). Attempt 5 is the model bench as committed, in the whole sign-off run that README quotes, which meets the row. Attempts 1, 2 and 4 were evaluated with versions of the bench or the model that were not kept, and they are recorded here by their outcome only.
+Attempt 3 is the figure of the whole sign-off run of signoff/illtrim.toml at commit b403b2f (`signoff run`, extracted core). Attempt 5 met the row in the whole sign-off run that README quotes. On the redrawn array the same model missed it: the tt figure is the model bench at commit 24db928 (`signoff sim signoff/illtrim.toml model --corner tt --samples 0`), and the slow_cold and fast_hot figures are those of the whole sign-off run of the redrawn array. Attempt 6 is the model bench at commit a26e30f, and attempt 7 the model bench at commit 2b5a8de, both with the command of the table above. Attempts 1, 2 and 4 were evaluated with versions of the bench or the model that were not kept, and they are recorded here by their outcome only.
 
 ## What was found
 
-- The drawn bank's bits do not add. The plates of bits that are off sit on the output and face the plates of bits that are on, which sit on the summing node, so their coupling joins the feedback capacitance only while the two bits differ. The model bench prints the bank's steps at the bit boundaries: at tt the step from code 15 to 16 is 5.46 units, from 31 to 32 13.21 units, and from 47 to 48 -0.48 units, where one unit is expected. A line through two codes therefore missed the code (attempt 1), and the bench measures every code.
-- With the Q half driven while the I half was measured, the coupling between the halves' summing nodes lowered each code's capacitance. The Q half is now held.
-- The summing node's own capacitance (input pair, switch junctions and plates), measured with the outputs held, moved the model's cutoff well above the transistors' (attempt 2). The OTA's gain is measured in its integrator as output over summing node, and that ratio may already carry part of this loading, which a voltage-source OTA cannot separate. The model leaves the summing node's capacitance out, and with the bias fixed (below) it agrees without it.
-- In the trim testbench's calibration the replica's ramp (ramp_swing_v) stays somewhat below the model's at every trial, and the current in the three units matches the model, so the charge lands on slightly more capacitance in the ramp than the bank shows at 1 MHz. The cause was not found, and at the three corners the model's code still equals the transistors'.
-- The corner-dependent part of the miss came from the bias. The ota fixture feeds each OTA an ideal 10 uA, while the bias cell gives 6.84 uA at slow_cold, 10.26 uA at tt and 15.6 uA at fast_hot (bias_current_ua of the model bench). A two-port of the integrator core measured by hand at 10 uA still missed the transistors at slow_cold and fast_hot in opposite directions, which pointed at the bias. The model bench now runs the OTA fixture and the bank at the measured current (attempt 5), while the ota testbench itself keeps its 10 uA. The OTA's unity-gain frequency in the fixture then reads 85 MHz at slow_cold, 110 MHz at tt and 138 MHz at fast_hot (ota_gbw_mhz of the model bench).
+- The drawn bank's bits did not add on the first array (the step from code 31 to 32 was 13.21 units at tt), so the bench measures every code. With the Q half driven while the I half was measured, the coupling between the halves' summing nodes lowered each code's capacitance, so the Q half is held.
+- The corner-dependent part of the first miss came from the bias. The model bench runs the OTA fixture and the bank at the bias cell's current (6.84 uA at slow_cold, 10.26 uA at tt, 15.6 uA at fast_hot), while the ota testbench itself keeps its 10 uA.
+- The redrawn array left the model 2.8 % low at tt, about as much as the extra summing-node capacitance moves it. The full diagonal then took the model 2.2 to 2.7 % high at tt and slow_cold (attempt 6), which showed a second error that had offset the missing diagonal before.
+- The OTA's gain in its fixture leads the fitted one-pole response by about 1.7° at 10 MHz (-87.65° against -89.38° at tt in the model bench), from the nulling resistor's zero. The fit now keeps a real part of 1/A above 1/A0 as a zero (331 MHz at tt, 310 MHz at slow_cold, 415 MHz at fast_hot), in the filter and in the replica (attempt 7).
+- The replica's ramp moves by less than 0.02 % with the summing node's capacitance, because the charge on it returns once the OTA settles. The replica still carries it, since the state equations take it at no cost and it is the same drawn core.
+- In the transistor calibration the replica's ramp (ramp_swing_v) stays 0.8 to 1.0 % below the model's at every trial at tt (model bench at commit 2b5a8de), and an earlier check found the current in the three units as the model has it. The summing node's capacitance does not explain it (above), and the cause was not found. At the three corners the model's code equals the transistors' at tt and slow_cold and lies one above at fast_hot.
+- What remains is the OTA's output resistance under the filter's resistor loads. The drawn core's two-port, measured by hand at the calibrated code of each corner with the model bench's corner header and netlist and solved in the node equations with the filter's resistors and output load (runs not kept), gives 10.040 MHz at tt, 9.748 MHz at slow_cold and 10.179 MHz at fast_hot, against the transistors' 10.036 to 10.039, 9.748 to 9.752 and 10.180 to 10.186 MHz. With the resistors taken off the OTA outputs the same two-port gives 10.133, 9.890 and 10.257 MHz, 0.8 to 1.5 % higher, which is the model's present offset. The output resistance is about 236 ohm at tt, 283 ohm at slow_cold and 198 ohm at fast_hot at 10 MHz.
 
 ## Other model figures
 
-The model's input-referred noise (model_noise_uvrms) is 74.7 uVrms at tt in the whole sign-off run, against 66.4 uVrms from the transistors (trim bench, same run), from an OTA density fitted as a white floor and a 1/f corner on the ota fixture's 100 kHz and 1 MHz values. Its image rejection counts R and C mismatch only.
+The model's input-referred noise (model_noise_uvrms) is 67.3 uVrms at tt, 65.9 uVrms at slow_cold and 69.2 uVrms at fast_hot (model bench at commit 2b5a8de), against 68.2, 66.7 and 70.0 uVrms from the trim testbench at the same commit (`signoff sim signoff/illtrim.toml trim --corner tt,slow_cold,fast_hot --samples 0`), so the model reads 1.1 to 1.3 % low. The OTA's density is fitted as a white floor and a 1/f corner on the ota fixture's 100 kHz and 1 MHz values. The fixture's quiet integrator holds code 0 with a noiseless 100 kohm across each bank, and its summing node's own capacitance raises the noise gain to about 1.35 at 1 MHz and 1.5 at 10 MHz, so the bench refers the fixture's output noise to the OTA's input through that loop before the fit. Without that step the model read 80.5 uVrms at tt with the diagonal in place (model bench at commit 05d42f9). Its image rejection counts R and C mismatch only.
