@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import illtrim  # noqa: E402
 from model.__main__ import report  # noqa: E402
-from model.ota import fit, fit_noise  # noqa: E402
+from model.ota import Ota, fit, fit_noise, referred_to_input  # noqa: E402
 from model.parameters import ParameterError, Parameters, load, save  # noqa: E402
 
 MISMATCH_COPIES = 200
@@ -157,16 +157,32 @@ echo "bias_current $&current"
 
 
 def bank(decks, work):
-    """Feedback capacitance of the drawn sump/outn bank at every code, from the bank testbench's
-    own deck, so that the model and the bank rows read one measurement."""
+    """Feedback capacitance of the drawn sump/outn bank and the sump node's own capacitance at
+    every code, from the bank testbench's own deck, so that the model and the bank rows read one
+    measurement."""
     body = decks.project("benches/bank.sp").splitlines()[1:]
     run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
-    return [float(value) for value in read_bank(work / "bank.txt", CODES)["sump_outn"]]
+    banks = read_bank(work / "bank.txt", CODES)
+    return [float(value) for value in banks["sump_outn"]], [float(value) for value in banks["sump_node"]]
 
 
-def ota(decks, work):
-    """A0, GBW, second pole and noise density of the OTA in the ota testbench's own fixture, which
-    takes its current from the bias cell as the filter does."""
+def quiet_feedback():
+    """The noiseless resistor across each bank of the ota fixture's quiet integrator."""
+    text = (ROOT / "benches" / "ota_fixture.sp").read_text()
+    found = re.search(r"^\.subckt quiet\b.*?^rfp_i\s+sump_i\s+outn_i\s+(\d+)k\s+noisy=0\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError("benches/ota_fixture.sp has no noiseless feedback resistor in its quiet integrator")
+    return float(found.group(1)) * 1e3
+
+
+def ota(decks, work, bank_f, node_f):
+    """A0, GBW, second pole or zero and noise density of the OTA in the ota testbench's own
+    fixture, which takes its current from the bias cell as the filter does.
+
+    The quiet integrator holds code 0, and its summing node carries its own capacitance besides the
+    bank, so its noise gain rises above one from about 1 MHz. Its output noise is referred to the
+    OTA's input through that loop before the fit."""
     deck = f"""model ota
 {decks.header}
 {decks.project("benches/loads.sp", "benches/ota_fixture.sp")}
@@ -189,10 +205,17 @@ wrdata ota_noise.txt onoise_spectrum
     run(work, "ota", deck)
     gain = read_table(work / "ota_gain.txt", ["re", "im"])
     noise = read_table(work / "ota_noise.txt", ["onoise"])
-    a0, gbw, second = fit(gain["x"], gain["re"] + 1j * gain["im"])
-    low, high = (float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"])) for f in NOISE_FREQUENCIES)
-    white, corner = fit_noise(NOISE_FREQUENCIES[0], low, NOISE_FREQUENCIES[1], high)
-    return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second),
+    a0, gbw, second, zero = fit(gain["x"], gain["re"] + 1j * gain["im"])
+    fitted = Ota(a0, gbw, second, 0.0, zero_hz=zero)
+    conductance = 1 / quiet_feedback()
+    densities = []
+    for f in NOISE_FREQUENCIES:
+        s = 2j * math.pi * f
+        feedback = (conductance + s * bank_f[0]) / (conductance + s * node_f[0])
+        output = float(np.interp(math.log10(f), np.log10(noise["x"]), noise["onoise"]))
+        densities.append(referred_to_input(output, fitted.gain(s), feedback))
+    white, corner = fit_noise(NOISE_FREQUENCIES[0], densities[0], NOISE_FREQUENCIES[1], densities[1])
+    return {"ota_a0": a0, "ota_gbw_hz": float(gbw), "ota_second_pole_hz": float(second), "ota_zero_hz": float(zero),
             "ota_noise_white": white, "ota_flicker_corner_hz": corner}
 
 
@@ -216,15 +239,18 @@ def main():
     values.update(devices(decks, work))
     current = bias(decks, work)
     values["bias_current_a"] = current
-    values["bank_f"] = bank(decks, work)
-    values.update(ota(decks, work))
+    values["bank_f"], values["bank_node_f"] = bank(decks, work)
+    values.update(ota(decks, work, values["bank_f"], values["bank_node_f"]))
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
     print(f"bias_current_ua = {current * 1e6:.6g}")
     print(f"ota_gbw_mhz = {values['ota_gbw_hz'] / 1e6:.6g}")
+    print(f"ota second pole {values['ota_second_pole_hz'] / 1e6:.6g} MHz, zero {values['ota_zero_hz'] / 1e6:.6g} MHz")
     for code in (7, 15, 31, 47):
         step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]
         print(f"bank step from code {code} to {code + 1}: {step:.2f} units")
+    extra = np.array(values["bank_node_f"]) - np.array(values["bank_f"])
+    print(f"summing node beyond the bank: {extra.min() * 1e12:.3f} to {extra.max() * 1e12:.3f} pF")
 
     # the model, read back from the file it runs on
     parameters = load(work / "parameters.json")

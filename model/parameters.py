@@ -28,11 +28,13 @@ class Parameters:
     c_unit: float
     c_unit_sigma: float
     bank_f: tuple
+    bank_node_f: tuple
     r_switch: float
     comparator_offset_v: float
     ota_a0: float
     ota_gbw_hz: float
     ota_second_pole_hz: float
+    ota_zero_hz: float
     ota_noise_white: float
     ota_flicker_corner_hz: float
 
@@ -46,14 +48,22 @@ class Parameters:
             raise ValueError(f"code {code} outside 0 to {CODES - 1}")
         return self.bank_f[code]
 
+    def node(self, code):
+        """The summing node's own capacitance at a code, the diagonal term of the node equations:
+        its bank, its coupling to the other output, its plates and wiring to ground and the OTA's input."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+        return self.bank_node_f[code]
+
     @property
     def ota(self):
         return Ota(self.ota_a0, self.ota_gbw_hz, self.ota_second_pole_hz, self.ota_noise_white,
-                   self.ota_flicker_corner_hz)
+                   self.ota_flicker_corner_hz, self.ota_zero_hz)
 
 
 POSITIVE = {"bias_current_a", "r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
-            "ota_noise_white"}
+            "ota_zero_hz", "ota_noise_white"}
+OUT_OF_BAND = {"ota_second_pole_hz", "ota_zero_hz"}
 NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz"}
 
 
@@ -69,16 +79,18 @@ def load(path):
     unknown = sorted(data.keys() - names)
     if missing or unknown:
         raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
-    for name in ("bank_f",):
+    for name in ("bank_f", "bank_node_f"):
         table = data[name]
         if (not isinstance(table, list) or len(table) != CODES
                 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-                           for value in table)):
+                           and math.isfinite(value) for value in table)):
             raise ParameterError(f"{path}: {name} must list {CODES} positive capacitances, one a code")
         data[name] = tuple(float(value) for value in table)
-    for name in names - {"corner", "bank_f"}:
+    if any(node <= bank for node, bank in zip(data["bank_node_f"], data["bank_f"])):
+        raise ParameterError(f"{path}: bank_node_f must exceed bank_f at every code")
+    for name in names - {"corner", "bank_f", "bank_node_f"}:
         value = data[name]
-        if isinstance(value, str) and value == "inf" and name == "ota_second_pole_hz":
+        if isinstance(value, str) and value == "inf" and name in OUT_OF_BAND:
             data[name] = value = math.inf
         if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
             raise ParameterError(f"{path}: {name} is not a number")
@@ -86,7 +98,7 @@ def load(path):
             raise ParameterError(f"{path}: {name} must be positive")
         if name in NON_NEGATIVE and value < 0:
             raise ParameterError(f"{path}: {name} must not be negative")
-        if math.isinf(value) and name != "ota_second_pole_hz":
+        if math.isinf(value) and name not in OUT_OF_BAND:
             raise ParameterError(f"{path}: {name} is infinite")
     if not isinstance(data["corner"], str) or not data["corner"]:
         raise ParameterError(f"{path}: corner must be named")
@@ -96,6 +108,8 @@ def load(path):
 def save(parameters, path):
     data = asdict(parameters)
     data["bank_f"] = list(data["bank_f"])
-    if math.isinf(data["ota_second_pole_hz"]):
-        data["ota_second_pole_hz"] = "inf"
+    data["bank_node_f"] = list(data["bank_node_f"])
+    for name in OUT_OF_BAND:
+        if math.isinf(data[name]):
+            data[name] = "inf"
     pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")
