@@ -96,17 +96,17 @@ which the schematic takes as drawn.
      - 190 (556 gate fingers)
      - 560 (4 of them the pair's dummies, every terminal on vss)
    * - cap_cmim
-     - 492
-     - 606 (114 dummy units with both plates on vss)
+     - 452
+     - 606 (154 dummy units with both plates on vss)
    * - rppd
      - 8
      - 36 (each sense resistor drawn as 8 segments in series)
 
 The extracted counts are from the netlist written by ``signoff run signoff/integrator_iq.toml``
-in the clean-clone CI run (configuration integrator_iq, kind analog, capacitance-only
-extraction). In that run LVS matched 690 devices and 24 ports, the cell measured
-integrator_iq.area_um2 = 127,111 and the extracted wiring held 13.31 pF
-(integrator_iq.wiring_fF).
+(configuration integrator_iq, kind analog, capacitance-only extraction) for the drawing as
+committed. In that run netgen matched the circuits uniquely (258 devices on each side after it
+combined parallel devices), the cell measured integrator_iq.area_um2 = 130,909 and the extracted
+wiring held 12.38 pF (integrator_iq.wiring_fF).
 
 Magic writes one device a gate finger. For the filter's testbenches, ``make extracted`` runs
 ``signoff extract`` and ``layout/extracted_netlist.py``, which joins the fingers that stand in
@@ -164,12 +164,14 @@ PCell draws it. The picture above is made by::
 Limitations
 -----------
 
-Each output carries about 0.65 pF of wiring to vss, and the CMFB's sense node about 44 fF
-(sums of the wiring capacitors in the netlist of the same CI run).
+Each output carries 0.34 to 0.35 pF of wiring to vss, each summing node 0.20 to 0.21 pF, and
+the CMFB's sense node 17 fF. Each bank's plates carry another 0.94 to 0.95 pF to vss, which
+loads the output while their bit is off and the summing node while it is on (sums of the wiring capacitors in the netlist of the same run).
 The grid's columns stand only at the array's two outer edges: with a column beside every
 unit, 0.2 um from the bottom plates, each output carried 0.96 pF. The OTA's 1.8 pF Miller capacitors,
-1.2 kohm nulling resistors and 100 fF CMFB bypass capacitors are sized for that load; the
-design notes record the runs.
+1.2 kohm nulling resistors and 100 fF CMFB bypass capacitors were sized on the first drawing,
+and on this one the core_stability row reads 66.8° at fast_hot in the same run; the design
+notes record the runs.
 
 The top plates of vertically adjacent I and Q rows face each other on TopMetal1, where the
 1.64 um width and spacing rules leave no room for a grounded line between them. Their
