@@ -387,7 +387,8 @@ Open items
 ----------
 
 The items below stand in the sign-off configuration's pending list and are not met or not yet
-built. The crossed corners and a 40-sample mismatch run of the trim testbench are recorded in
+built. The crossed corners, a 40-sample mismatch run of the trim testbench and the drift over
+temperature are recorded in
 the document *Records outside sign-off*.
 
 .. include:: datasheet/tables.rst

@@ -309,7 +309,7 @@ test or run named beside it. The state column gives what the runs named there pr
      - The ota testbench and the model bench feed each OTA fixture from the bias cell, as
        the filter is fed.
      - model_agreement row; ota_gain and ota_noise (own rows, pending)
-     - STATE_D16
+     - model_agreement 0.20 to 1.47 % over the corners (model bench, whole sign-off run); ota_gain 55.5 to 60.2 dB and ota_noise up to 13.6 nV/√Hz at the bias cell's current, both pending
 
 Third round
 -----------

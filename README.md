@@ -25,59 +25,66 @@ are rppd and capacitors cap_cmim.
 The figures below come from a whole sign-off run of `signoff run signoff/illtrim.toml`
 (configuration of kind models), the run from which `make datasheet` made the datasheet,
 doc/datasheet.rst, which gives every row with its corner and netlist. Every integrator pair is
-the drawn core, integrator_iq, as Magic extracts it with its wiring capacitance (fingers merged
-by `make extracted`); the bias, the comparator and the kit's logic cells are simulated from
-their schematics, so signoff calls a row "met on the schematic" wherever a testbench holds one
-of them. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors and
-capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch samples run at tt with seeds 1
-to 10. Ranges give the least and greatest values that a bench printed (both channels, every
-case). The run ended SIGNOFF OPEN with every failed item in `signoff/pending`, and its three
-planted faults were caught.
+the drawn core, integrator_iq, as Magic extracts it with its wiring capacitance (`make
+extracted`), so every figure of a testbench that holds an integrator pair is an extracted
+figure. The bias, the comparator and the kit's logic cells are simulated from their
+schematics, so signoff calls a row "met on the schematic" wherever a testbench holds one of
+them. The logic and flow rows involve no analog netlist. The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C,
+bcs). Mismatch samples run at tt with seeds 1 to 10. Ranges give the least and greatest values
+that a bench printed (both channels, every case). The run ended SIGNOFF OPEN with every failed
+item in `signoff/pending`, and its three planted faults were caught.
 
 | row | limit | tt | slow_cold | fast_hot | tt, 10 samples | bench | state |
 |---|---|---|---|---|---|---|---|
-| function | ≥ 4 and ≤ 6 dB | 5.028 to 5.071 | 4.364 to 4.417 | 5.432 to 5.488 |  | system | met |
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.03 to 10.05 | 9.684 to 9.710 | 10.28 to 10.31 |  | trim | met |
-| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 10.00 to 10.07 | trim | met |
+| function | ≥ 4 and ≤ 6 dB | 5.057 to 5.063 | 4.353 to 4.360 | 5.264 to 5.273 |  | system | met |
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 10.04 | 9.748 to 9.753 | 10.18 to 10.19 |  | trim | met |
+| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.986 to 10.06 | trim | met |
 | cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 8.066 | 8.063 | 8.035 |  | trim | met |
-| noise | ≤ 90 uVrms | 66.41 to 66.45 |  | 68.96 to 69.00 |  | trim | met |
-| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.8 to -78.5 | -71.7 to -68.1 | -70.0 to -69.7 |  | hd3 | met |
-| image_rejection | ≥ 40 dB |  |  |  | 52.76 to 65.61 | trim | met |
-| image_rejection_stretch | ≥ 50 dB |  |  |  | 52.76 to 65.61 | trim | stretch, met |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.067 | 8.063 | 8.035 |  | trim | met |
+| noise | ≤ 90 uVrms | 68.20 to 68.21 |  | 69.96 to 69.97 |  | trim | met |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.7 to -78.4 | -72.2 to -71.6 | -69.9 to -69.7 |  | hd3 | met |
+| image_rejection | ≥ 40 dB |  |  |  | 52.45 to 66.42 | trim | met |
+| image_rejection_stretch | ≥ 50 dB |  |  |  | 52.45 to 66.42 | trim | stretch, met |
 | power | ≤ 15 mW | 11.32 |  |  |  | system | met |
-| stability_differential | ≥ 60 deg | 78.8 to 114.5 | 73.7 to 99.5 | 68.0 to 112.3 |  | stability | met |
-| stability_common_mode | ≥ 45 deg | 58.9 to 63.4 | 64.0 to 67.9 | 54.7 to 59.9 |  | stability | met |
+| stability_differential | ≥ 60 deg | 77.7 to 118.0 | 85.6 to 113.5 | 66.8 to 114.2 |  | stability | met |
+| stability_common_mode | ≥ 45 deg | 57.8 to 62.9 | 63.0 to 67.5 | 53.5 to 59.2 |  | stability | met |
 | startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met |
-| model_agreement | ≤ 2 % | 0.15 to 0.36 | 0.12 to 0.15 | 0.45 to 0.76 |  | model | met |
+| model_agreement | ≤ 2 % | 1.17 to 1.20 | 1.42 to 1.47 | 0.20 to 0.26 |  | model | met |
 | logic_bench | 0 failures | 0 |  |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  |  | logic | met |
 | logic_slack | ≥ 0 ns | 0.121 to 4.85 |  |  |  | flow | met |
 | logic_routed | 0 violations | 0 |  |  |  | flow | met |
 | recovery (own) | ≥ 0.6 and ≤ 0.7 V | 0.6494 | 0.6512 to 0.6513 | 0.6533 to 0.6539 |  | recovery | met |
-| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 56.0 to 58.3 | 57.5 to 60.4 |  | ota | missed, pending |
-| ota_noise (own) | ≤ 12 nV/√Hz | 8.82 to 11.8 | 7.78 to 10.8 | 10.5 to 13.6 |  | ota | missed, pending |
-| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.657 | 0.644 |  | ota | met |
+| ota_gain (own) | ≥ 60 dB | 58.9 to 60.2 | 57.1 to 58.9 | 55.5 to 59.0 |  | ota | missed, pending |
+| ota_noise (own) | ≤ 12 nV/√Hz | 8.97 to 11.8 | 8.53 to 10.9 | 9.98 to 13.6 |  | ota | missed, pending |
+| ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.651 | 0.654 |  | ota | met |
+| code (own) | ≥ 4 and ≤ 59 | 30 | 16 | 48 |  | trim | met |
+| code_tt (own) | ≥ 26 and ≤ 38 | 30 |  |  |  | trim | met |
+| bank_dnl (own) | ≤ 0.5 LSB | 0.321 to 0.322 | 0.282 to 0.283 | 0.357 to 0.359 |  | bank | met |
+| bank_inl (own) | ≤ 1 LSB | 0.469 to 0.555 | 0.422 to 0.501 | 0.521 to 0.616 |  | bank | met |
+| bank_falls (own) | 0 | 0 | 0 | 0 |  | bank | met |
 | comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.151 | 0.425 | 0.083 |  | comparator | met |
 | comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.438 | comparator | met |
 | comparator_speed (own) | ≤ 18.5 ns | 1.60 | 1.90 | 1.57 |  | comparator | met |
 
-The logic rows run once, with no analog corner: the logic bench in Icarus (336 cases around
+The logic rows run once, with no analog corner: the logic bench in Icarus (376 cases around
 the calibration model, and the reset test), and the flow bench through OpenROAD at the kit's
-slow and fast Liberty corners with a 5 % derate. The same run printed the calibrated codes (15
-at tt, 3 at slow_cold, 31 at fast_hot) and the power at the other corners (6.35 mW at
-slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The model bench's own figures
-(its predicted code, noise and image-rejection yield, and its cutoff budget) are in the
-command log of each of its runs; its OTA and bank are measured at the bias cell's current of each
-corner (6.84, 10.26 and 15.6 uA at slow_cold, tt and fast_hot), while the ota testbench feeds
-an ideal 10 uA. The drawn core measures 127,111 um² and carries 13.3 pF of wiring capacitance (the
-CI run of signoff/integrator_iq.toml for the layout as drawn now).
+slow and fast Liberty corners with a 5 % derate. The same run printed the power at the other
+corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The
+model bench's own figures (its predicted code, noise and image-rejection yield, and its cutoff
+budget) are in the command log of each of its runs. Every OTA fixture, the ota testbench's
+and the model bench's, takes its current from the bias cell as the filter does (6.84, 10.26
+and 15.6 uA at slow_cold, tt and fast_hot). The drawn core measures 130,909 um² and carries
+12.4 pF of wiring capacitance, with 66.8 degrees of core_stability at fast_hot (the run of
+signoff/integrator_iq.toml for the layout as drawn now, which ended SIGNOFF PASS).
 
-Outside CI, the crossed corners and 40 mismatch samples ran on the extracted core before Rin
-and Rf were enlarged (doc/records.rst): the calibrated cutoff misses 10.4 MHz at ss, 1.08 V,
--20 C with bcs passives (10.53 to 10.56 MHz). The model bench found the reason in the drawn
-bank, whose bits do not add (design review, D14). Every missed figure is listed in
-`signoff/pending`.
+Outside CI, the crossed corners, 40 mismatch samples and the drift over temperature ran on
+the same core (doc/records.rst). Every crossing calibrates to 9.75 to 10.15 MHz at codes 14
+to 50. All 40 samples calibrate to code 30, with the cutoff at 9.983 to 10.06 MHz and image
+rejection at 50.2 to 74.2 dB. A code found at one end of the temperature range and held at the
+other moves the cutoff 2.07 to 2.14 %, about 0.3 % beyond rppd's own drift. Every missed
+figure is listed in `signoff/pending`.
 
 ## Use
 
@@ -94,7 +101,7 @@ everything that failed is listed in `signoff/pending`.
 | `make extracted` | extracts the drawn core with `signoff extract`, merges its parallel fingers and folds each poly resistor's body onto the resistor's ends (layout/extracted_netlist.py), writing build/extracted/integrator_iq.merged.spice, the netlist that the models configuration simulates in place of every integrator pair |
 | `make crossed` | the crossed corners outside CI: startup, ota, stability, comparator, recovery and trim at six crossings of supply, temperature and passives, summed up in build/crossed/summary.md and recorded in doc/records.rst |
 | `make mismatch` | the trim testbench at tt over seeds 1 to 40 (30 beyond sign-off's ten), summed up in build/mismatch/summary.md and recorded in doc/records.rst |
-| `make drift` | the trim testbench at tt and 1.2 V with typical passives at -20 C and at 85 C, then again with the code found at each end forced at the other (`--code N`), summed up in build/drift/summary.md against rppd's 170 ppm/K |
+| `make drift` | the trim testbench at tt and 1.2 V with typical passives at -20 C and at 85 C, then again with the code found at each end forced at the other (`--code N`), summed up in build/drift/summary.md against rppd's 170 ppm/K and recorded in doc/records.rst |
 | `make flow` | the calibration logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), with its work in build/flow; the flow bench of the sign-off run does the same |
 | `make datasheet` | the datasheet's plots and tables (doc/datasheet/) from the folder of a whole sign-off run, build/signoff/illtrim by default |
 
@@ -159,7 +166,7 @@ The drawn core's floorplan and matching are described in doc/layout.rst.
 | folder | contents |
 |---|---|
 | cells | one block a file: ota, cmfb, bank, integrator_iq, filter_iq, replica, comparator, bias, illtrim |
-| layout | the drawn core's Magic script, its GDS helpers and the finger-merging step for its extracted netlist |
+| layout | the drawn core's Magic script, its GDS helpers and the step that prepares its extracted netlist (fingers merged, resistor bodies folded) |
 | rtl | illtrim_cal.sv, the calibration logic |
 | model | the Python model: replica ramp and search, the filter's node equations, noise, cutoff budget and image-rejection statistics |
 | flow | the logic's OpenROAD flow: its configuration, constraints and run script |
