@@ -63,14 +63,16 @@ routed so that no plate's wiring runs beside another's:
 * Each row's tracks begin with the bank's output and summing node side by side, since their
   coupling is a fixed part of the feedback capacitance. A grounded track then parts every
   two nets, and the plates follow from bit 0 to bit 5.
-* The spine carries each half's two outputs and two summing nodes first, then the twelve
-  plates, with a grounded trunk between every two of them.
+* The spine carries each half's two outputs and two summing nodes first, each output beside
+  its own summing node, then the twelve plates. A grounded trunk parts every other two
+  neighbours.
 * Grounded tracks run from the spine's outer edge to the far side of the array. They are
   tied to every grounded spine trunk that they cross and to the grid over the dummy column.
 
 Bit 5's plates take the lowest track, so their stubs are the ones that cross the other
 plates' tracks. With the order reversed the bank testbench at tt gave a DNL of 0.53 to
-0.55 LSB, against 0.32 as drawn (design notes).
+0.55 LSB, against 0.32 as drawn (``signoff sim signoff/illtrim.toml bank --corner tt``,
+extracted core; design notes).
 
 A grounded Metal5 line runs between every two rows of bottom plates, so the plates of the I
 and Q rows are separated by grounded metal where the rows meet, and a column at each outer

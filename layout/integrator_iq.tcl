@@ -306,8 +306,8 @@ if {[catch {
 
     # spine: one m4 trunk for each array net, left of the array for i, mirrored for q
     # Each bank's output and summing node come first, side by side, since their coupling is
-    # fixed feedback capacitance. A grounded trunk parts every other two, so a plate track
-    # crosses its bank's output and summing node alike and faces no other plate.
+    # fixed feedback capacitance. A grounded trunk parts every other two neighbours, so a plate
+    # track crosses its bank's output and summing node alike and faces no other plate.
     set spine_signals {sump outn outp sumn pplate0 pplate1 pplate2 pplate3 pplate4 pplate5
         nplate5 nplate4 nplate3 nplate2 nplate1 nplate0}
     set spine_nets {}

@@ -4,7 +4,7 @@ The first drawn array put units of both banks and of every bit side by side in e
 
 ## Fix
 
-Each row now holds one bank, and the banks alternate from row pair to row pair, so a row's tracks are its bank's output, summing node and plates only. A grounded track parts every two of them, except the output and the summing node, whose coupling is a fixed part of the feedback capacitance. The spine has a grounded trunk between every two array nets. The plates' tracks run from bit 0 to bit 5, so bit 5's stubs are the ones that cross the other plates' tracks. The centre row pair holds both banks, with fixed units and bit 0 only. The common centroid of I and Q and of every bit is kept, and LVS, DRC and the layout fault are unchanged in kind.
+Each row now holds one bank, and the banks alternate from row pair to row pair, so a row's tracks are its bank's output, summing node and plates only. A grounded track parts every two of them, except the output and the summing node, whose coupling is a fixed part of the feedback capacitance. The spine has a grounded trunk between every two array nets, except each output beside its own summing node. The plates' tracks run from bit 0 to bit 5, so bit 5's stubs are the ones that cross the other plates' tracks. The centre row pair holds both banks, with fixed units and bit 0 only. The common centroid of I and Q and of every bit is kept, and LVS, DRC and the layout fault are unchanged in kind.
 
 | attempt | change | result |
 |---|---|---|

@@ -14,7 +14,7 @@ On the schematic with 1.2 pF Miller capacitors the calibrated cutoff was 10.02, 
 
 The crossed corners show that the error follows the code rather than the devices. On the extracted core with 1.8 pF the calibrated cutoff was 9.69 to 9.75 MHz at codes 1 to 3 (slow_cold, ss 1.08 V 85 C wcs, ss 1.32 V -20 C wcs, ff 1.32 V 85 C wcs), 10.01 to 10.07 MHz at code 15 (tt, tt 1.08 V) and 10.25 to 10.31 MHz at code 31 (fast_hot, ff 1.08 V 85 C), but 10.53 to 10.56 MHz at code 31 with ss devices at 1.08 V and -20 C (bcs), which misses the 10.4 MHz limit. The schematic with 1.8 pF has the same slope (9.53 MHz at code 14, 9.97 MHz at code 48), and with 1.2 pF it had none (10.05 MHz at code 14, 10.12 MHz at code 49). A larger Miller capacitor lowers the OTA's unity gain, and the feedback factor of each integrator at high frequency grows with the code, so the filter's excess phase, which the replica's slow ramp does not see, changes with the code; the slowest devices add most to it.
 
-The model bench later measured the drawn bank's feedback capacitance at every code (note on the model against the transistors) and found a cause in the bank itself. Its bits do not add: the plates of bits that are off are parked on the output and face the plates of bits that are on, which sit on the summing node, so their coupling joins the feedback capacitance only while the two bits differ. At tt the step from code 15 to 16 is 5.5 units and the step from 31 to 32 is 13 units instead of one, and the capacitance falls from 47 to 48. The search keeps the largest code whose ramp clears the threshold, so a decision point inside the 31 to 32 step leaves the cutoff up to 14 % high. Code 31 at fast_hot (10.28 to 10.31 MHz) and at the crossing ss 1.08 V -20 C bcs (10.53 to 10.56 MHz) sit just under that step. The cure lies in the array (grounded metal between plates of different bits, or off plates parked away from the summing node's plates), which has not been drawn yet.
+The model bench later measured the drawn bank's feedback capacitance at every code (note on the model against the transistors) and found a cause in the bank itself. Its bits do not add: the plates of bits that are off are parked on the output and face the plates of bits that are on, which sit on the summing node, so their coupling joins the feedback capacitance only while the two bits differ. At tt the step from code 15 to 16 is 5.5 units and the step from 31 to 32 is 13 units instead of one, and the capacitance falls from 47 to 48. The search keeps the largest code whose ramp clears the threshold, so a decision point inside the 31 to 32 step leaves the cutoff up to 14 % high. Code 31 at fast_hot (10.28 to 10.31 MHz) and at the crossing ss 1.08 V -20 C bcs (10.53 to 10.56 MHz) sit just under that step. The cure lies in the array (grounded metal between plates of different bits, or off plates parked away from the summing node's plates). The array has since been redrawn with one bank a row and grounded tracks between the plates (note on a bank whose bits add), and that crossing now calibrates to 10.05 to 10.06 MHz at code 50 (`make crossed`).
 
 Before that was known, the spread was taken for the OTA's excess phase, and one attempt at a smaller Miller capacitor (1.5 pF) moved every corner up by about 1.5 % and put fast_hot over 10.4 MHz, while its extracted phase margin at fast_hot fell to 60.6 degrees. The core keeps 1.8 pF, which leaves about 0.9 % between the corners' cutoff and the row's 9.6 and 10.4 MHz.
 
