@@ -1,4 +1,4 @@
-"""Figures taken from ngspice results: cutoff, gain, image rejection, noise, HD3, phase margin, cycles."""
+"""Figures taken from ngspice results: cutoff, gain, image rejection, noise, HD3, spurs, phase margin, cycles."""
 
 import math
 import pathlib
@@ -146,6 +146,18 @@ def hd3_dbc(t, v, f0, periods):
     if fundamental == 0:
         raise MeasureError("hd3_dbc: no fundamental")
     return 20 * math.log10(max(third, 1e-30) / fundamental)
+
+
+def spur_dbc(t, v, f0, periods, highest=9):
+    """Largest of harmonics 2 to `highest` against the fundamental, in dBc, and its order."""
+    if highest < 2:
+        raise MeasureError("spur_dbc: no harmonic from 2 up to the highest")
+    fundamental = abs(tone(t, v, f0, periods, 1))
+    if fundamental == 0:
+        raise MeasureError("spur_dbc: no fundamental")
+    levels = {order: abs(tone(t, v, f0, periods, order)) for order in range(2, highest + 1)}
+    order = max(levels, key=levels.get)
+    return 20 * math.log10(max(levels[order], 1e-30) / fundamental), order
 
 
 def average(t, y, t_start, t_stop):

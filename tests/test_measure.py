@@ -223,6 +223,68 @@ def test_tone_needs_enough_periods():
         measure.tone(t, np.sin(2 * np.pi * 10e6 * t), 10e6, 5)
 
 
+def harmonic_series(t, f0, levels_dbc, amplitude=0.4):
+    v = amplitude * np.sin(2 * np.pi * f0 * t) + 0.65
+    for order, level in levels_dbc.items():
+        v += amplitude * 10 ** (level / 20) * np.cos(order * 2 * np.pi * f0 * t + 0.3 * order)
+    return v
+
+
+def uneven_grid(stop, step, seed=1):
+    steps = step * np.random.default_rng(seed).uniform(0.2, 1.0, int(2 * stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def test_spur_takes_the_largest_harmonic():
+    f0 = 1e6
+    t = np.arange(0, 4e-6, 0.5e-9)
+    v = harmonic_series(t, f0, {3: -72.2, 5: -69.1, 7: -78.6, 9: -88.5})
+    level, order = measure.spur_dbc(t, v, f0, 3)
+    assert level == pytest.approx(-69.1, abs=0.05)
+    assert order == 5
+
+
+def test_spur_resolves_the_ninth_on_an_uneven_grid():
+    # transient steps of up to 0.5 ns, resampled to 64 points a period over 3 periods
+    f0 = 1e6
+    t = uneven_grid(4e-6, 0.5e-9)
+    v = harmonic_series(t, f0, {2: -100.0, 3: -90.0, 9: -80.0})
+    level, order = measure.spur_dbc(t, v, f0, 3)
+    assert level == pytest.approx(-80.0, abs=0.05)
+    assert order == 9
+
+
+def test_spur_leaves_out_the_tenth_harmonic():
+    f0 = 1e6
+    t = np.arange(0, 4e-6, 0.5e-9)
+    v = harmonic_series(t, f0, {3: -80.0, 10: -50.0})
+    level, order = measure.spur_dbc(t, v, f0, 3)
+    assert level == pytest.approx(-80.0, abs=0.05)
+    assert order == 3
+    assert measure.spur_dbc(t, v, f0, 3, highest=10)[1] == 10
+
+
+def test_spur_fails_on_garbled_or_short_input():
+    f0 = 1e6
+    t = np.arange(0, 4e-6, 0.5e-9)
+    v = harmonic_series(t, f0, {3: -70.0})
+    garbled = v.copy()
+    garbled[1000] = np.nan
+    failing = [
+        (t, garbled, {}),
+        (t[t < 2.5e-6], v[t < 2.5e-6], {}),
+        (t[::-1], v, {}),
+        (t[:-1], v, {}),
+        (t, np.zeros(t.size), {}),
+        (t, v, {"highest": 1}),
+        (t, v, {"highest": 40}),
+    ]
+    for times, values, options in failing:
+        with pytest.raises(MeasureError):
+            measure.spur_dbc(times, values, f0, 3, **options)
+
+
 def test_average_of_a_square_wave():
     t = np.linspace(0, 1e-6, 100001)
     y = np.where((t * 10e6) % 1 < 0.25, 4.0, 0.0)
@@ -567,3 +629,44 @@ def test_bank_post_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "=" not in captured.out
     assert "not made" in captured.err
+
+
+def write_hd3_table(path, t, waves):
+    columns = []
+    for wave in waves:
+        columns += [t, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_hd3_post_prints_hd3_and_spur_for_each_code(tmp_path, monkeypatch, capsys):
+    import hd3_post
+
+    t = np.arange(0, 4e-6, 0.5e-9)
+    code0 = harmonic_series(t, 1e6, {3: -72.0, 5: -69.0}, 0.2)
+    code63 = harmonic_series(t, 1e6, {3: -71.6, 5: -95.0}, 0.2)
+    write_hd3_table(tmp_path / "hd3.txt", t, [code0, 1.3 - code0, code63, 1.3 - code63])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert hd3_post.main() == 0
+    printed = capsys.readouterr().out
+    (tmp_path / "post.log").write_text(printed)
+    figures = measure.read_figures(tmp_path / "post.log")
+    assert figures["hd3_dbc"] == [pytest.approx(-72.0, abs=0.05), pytest.approx(-71.6, abs=0.05)]
+    assert figures["spur_dbc"] == [pytest.approx(-69.0, abs=0.05), pytest.approx(-71.6, abs=0.05)]
+    assert figures["out_vpp"] == [pytest.approx(0.8, rel=1e-3)] * 2
+    assert "code 0: figures above, largest spur at harmonic 5" in printed
+    assert "code 63: figures above, largest spur at harmonic 3" in printed
+
+
+def test_hd3_post_fails_on_a_short_or_garbled_table(tmp_path, monkeypatch, capsys):
+    import hd3_post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.arange(0, 2e-6, 0.5e-9)
+    wave = harmonic_series(t, 1e6, {3: -70.0}, 0.2)
+    write_hd3_table(tmp_path / "hd3.txt", t, [wave, 1.3 - wave] * 2)
+    assert hd3_post.main() == 1
+    (tmp_path / "hd3.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    assert hd3_post.main() == 1
+    printed = capsys.readouterr().out
+    assert "hd3_dbc =" not in printed and "spur_dbc =" not in printed
+    assert "not made" in printed
