@@ -1,6 +1,6 @@
 .subckt bank sum out b0 b1 b2 b3 b4 b5 vdd vss
 
-* fixed part, 48 units
+* fixed part, 33 units
 xcf0 sum out cap_cmim w=4.805u l=4.805u ; 35.4 ff unit, plus plate on the virtual ground
 xcf1 sum out cap_cmim w=4.805u l=4.805u
 xcf2 sum out cap_cmim w=4.805u l=4.805u
@@ -34,21 +34,6 @@ xcf29 sum out cap_cmim w=4.805u l=4.805u
 xcf30 sum out cap_cmim w=4.805u l=4.805u
 xcf31 sum out cap_cmim w=4.805u l=4.805u
 xcf32 sum out cap_cmim w=4.805u l=4.805u
-xcf33 sum out cap_cmim w=4.805u l=4.805u
-xcf34 sum out cap_cmim w=4.805u l=4.805u
-xcf35 sum out cap_cmim w=4.805u l=4.805u
-xcf36 sum out cap_cmim w=4.805u l=4.805u
-xcf37 sum out cap_cmim w=4.805u l=4.805u
-xcf38 sum out cap_cmim w=4.805u l=4.805u
-xcf39 sum out cap_cmim w=4.805u l=4.805u
-xcf40 sum out cap_cmim w=4.805u l=4.805u
-xcf41 sum out cap_cmim w=4.805u l=4.805u
-xcf42 sum out cap_cmim w=4.805u l=4.805u
-xcf43 sum out cap_cmim w=4.805u l=4.805u
-xcf44 sum out cap_cmim w=4.805u l=4.805u
-xcf45 sum out cap_cmim w=4.805u l=4.805u
-xcf46 sum out cap_cmim w=4.805u l=4.805u
-xcf47 sum out cap_cmim w=4.805u l=4.805u
 
 * bit 0
 xmi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

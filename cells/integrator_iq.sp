@@ -5,11 +5,19 @@
 xota vdd vss ibias sump sumn drivep driven cmc kick ota
 xcmfb vdd vss ibias outp outn vcm cmc kick cmfb
 
-* feedback banks
-xbankp sump outn b0 b1 b2 b3 b4 b5 vdd vss bank
-xbankn sumn outp b0 b1 b2 b3 b4 b5 vdd vss bank
+* phase lead in series with each bank
+* eight unit widths at the unit's length, so the contacts scale with the body and the lead stays
+* r/8 over process and temperature; it cancels the lag of an ota at 8 to 14 times the cutoff
+xrleadp sump banksump vss rppd w=16u l=38.4u b=0 ; r/8, sized on the python model at tt
+xrleadn sumn banksumn vss rppd w=16u l=38.4u b=0
 
-* reset across the banks
+* feedback banks
+xbankp banksump outn b0 b1 b2 b3 b4 b5 vdd vss bank
+xbankn banksumn outp b0 b1 b2 b3 b4 b5 vdd vss bank
+
+* reset from each summing node to its output
+* across the bank alone it put the lead into the ota's unity-gain loop during reset, which left
+* 53 degrees at fast_hot; the bank still empties, through the lead in about 2 ns
 xm1 rstn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm2 rstn rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm3 sump rst outn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 10 ns on 4 pf is enough, the comparator samples its own start

@@ -43,6 +43,10 @@ if {[catch {
     set ota_nulling {w 1 l 4.2 segments 1}
     set ota_miller {w 34.6 l 34.6}
 
+    # phase lead in series with each bank: eight unit widths at the unit's length, so R/8;
+    # the width is the parameter to tune
+    set lead {w 16 l 38.4 segments 1}
+
     # cmfb sizes
     set cmfb_n {
         c1 nmos 16 1   4 ctail ibias vss
@@ -81,7 +85,7 @@ if {[catch {
     set pitch_x 6.81
     set pitch_y 8.12
     set columns 11
-    set fixed_units 48
+    set fixed_units 33
     set array_track_pitch 0.6
     set rows 44
 
@@ -205,13 +209,23 @@ if {[catch {
         foreach pair [lsort -real -index 0 $pairs($bank)] {
             if {[lindex $pair 3]} { lappend centre_pairs $pair } else { lappend outer_pairs $pair }
         }
+        # An odd fixed part takes one unit of the centre pair nearest bit 0 from bank p and gives
+        # it to bank n, as bit 0 does. Bank n's own nearest pair then holds two dummies.
+        set centre_units [expr {2 * [llength $centre_pairs] - $fixed_units % 2}]
         foreach pair $centre_pairs {
-            dict set assignment [lindex $pair 1],[lindex $pair 2] [list $bank f $bank f]
+            set category f
+            set mirror_bank $bank
+            if {$fixed_units % 2 && $pair eq [lindex $centre_pairs 0]} {
+                if {$bank eq "p"} { set mirror_bank n } else { set category d }
+            }
+            dict set assignment [lindex $pair 1],[lindex $pair 2] [list $bank $category $mirror_bank $category]
         }
-        set fixed_left [expr {$fixed_units / 2 - [llength $centre_pairs]}]
+        set fixed_left [expr {($fixed_units - $centre_units) / 2}]
         set dummies [expr {[llength $outer_pairs] - 31 - $fixed_left}]
         if {$fixed_left < 0 || $dummies < 0} { error "$fixed_units fixed units do not fit bank $bank" }
-        set quota [list 1 1 2 2 3 4 4 8 5 16 f $fixed_left d $dummies]
+        # A tie goes to the bits, then the dummies, then the fixed part. With the fixed part ahead
+        # of the dummies, the step from code 31 to 32 fell to 0.51 units at fast_hot.
+        set quota [list 1 1 2 2 3 4 4 8 5 16 d $dummies f $fixed_left]
         set categories [dict keys $quota]
         set given [lrepeat [llength $categories] 0]
         set total [llength $outer_pairs]
@@ -236,7 +250,7 @@ if {[catch {
 
     # net of each active cell: {top bottom}, names local to a half
     proc cell_nets {bank category} {
-        set sum [expr {$bank eq "p" ? "sump" : "sumn"}]
+        set sum [expr {$bank eq "p" ? "banksump" : "banksumn"}]
         set out [expr {$bank eq "p" ? "outn" : "outp"}]
         if {$category eq "f"} { return [list $sum $out] }
         return [list ${bank}plate$category $out]
@@ -308,12 +322,12 @@ if {[catch {
     # Each bank's output and summing node come first, side by side, since their coupling is
     # fixed feedback capacitance. A grounded trunk parts every other two neighbours, so a plate
     # track crosses its bank's output and summing node alike and faces no other plate.
-    set spine_signals {sump outn outp sumn pplate0 pplate1 pplate2 pplate3 pplate4 pplate5
+    set spine_signals {banksump outn outp banksumn pplate0 pplate1 pplate2 pplate3 pplate4 pplate5
         nplate5 nplate4 nplate3 nplate2 nplate1 nplate0}
     set spine_nets {}
     set shields {}
     foreach net $spine_signals {
-        if {$net ni {outn sumn}} {
+        if {$net ni {outn banksumn}} {
             set shield [expr {$net eq "outp" ? "vss" : "shield[llength $shields]"}]
             lappend shields $shield
             lappend spine_nets $shield
@@ -358,7 +372,7 @@ if {[catch {
         # Outputs first, each beside its summing node, whose coupling is fixed feedback
         # capacitance. A grounded track then parts every two nets.
         set order {}
-        foreach net {outn sump outp sumn} partner {sump outn sumn outp} {
+        foreach net {outn banksump outp banksumn} partner {banksump outn banksumn outp} {
             if {![dict exists $stubs $net]} continue
             if {[llength $order] && [lindex $order end] ne $partner} { lappend order shield }
             lappend order $net
@@ -431,7 +445,8 @@ if {[catch {
             }
             res {
                 lassign $item kind name w l segments
-                return [list [expr {$w / 2.0 + 0.5}] [expr {($segments - 1) * ($w + 1.2) + 1.1}]]
+                set last [expr {max($w / 2.0 + 0.5, 1.1)}]
+                return [list [expr {$w / 2.0 + 0.5}] [expr {($segments - 1) * ($w + 1.2) + $last}]]
             }
             mim {
                 lassign $item kind name w l
@@ -582,6 +597,13 @@ if {[catch {
         foreach {name type w l nf d g s} $::ota_second { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
         lappend rows_list [list p $items]
 
+        # lead resistors beside the input pair, so the long wiring is on the bank side
+        set items {}
+        lassign [dict values $::lead] w l segments
+        lappend items [list res xrleadp $w [expr {$l / $segments}] $segments sump banksump]
+        lappend items [list res xrleadn $w [expr {$l / $segments}] $segments sumn banksumn]
+        lappend rows_list [list passive $items]
+
         # input pair, split in two halves a side and laid out a b b a between dummies
         lassign [dict values $::ota_pair] w l nf dummy_w dummy_nf
         set half_w [expr {$w / 2.0}]
@@ -594,6 +616,18 @@ if {[catch {
         lappend items [mos_item m4b nmos $half_w $l $half_nf firstn sump tail]
         lappend items [mos_item pd2 nmos $dummy_w $l $dummy_nf vss vss vss]
         lappend rows_list [list n $items]
+
+        # reset switch under the pair, so the summing nodes stay short
+        set p_items {}
+        set n_items {}
+        foreach {name type w l nf d g s} $::reset {
+            if {$type eq "pmos"} {
+                lappend p_items [mos_item $name $type $w $l $nf $d $g $s]
+            } else {
+                lappend n_items [mos_item $name $type $w $l $nf $d $g $s]
+            }
+        }
+        lappend rows_list [list p $p_items] [list n $n_items]
 
         set items {}
         foreach {name type w l nf d g s} $::ota_bias { lappend items [mos_item $name $type $w $l $nf $d $g $s] }
@@ -618,19 +652,8 @@ if {[catch {
         lappend items [list mim xccn {*}[dict values $::ota_miller] zn driven]
         lappend rows_list [list passive $items]
 
-        set p_items {}
-        set n_items {}
-        foreach {name type w l nf d g s} $::reset {
-            if {$type eq "pmos"} {
-                lappend p_items [mos_item $name $type $w $l $nf $d $g $s]
-            } else {
-                lappend n_items [mos_item $name $type $w $l $nf $d $g $s]
-            }
-        }
-        lappend rows_list [list p $p_items] [list n $n_items]
-
         foreach bank {p n} {
-            set sum [expr {$bank eq "p" ? "sump" : "sumn"}]
+            set sum [expr {$bank eq "p" ? "banksump" : "banksumn"}]
             set out [expr {$bank eq "p" ? "outn" : "outp"}]
             set p_items {}
             set n_items {}
@@ -650,7 +673,7 @@ if {[catch {
 
     set global_nets {vss vdd vcm rst b0 b1 b2 b3 b4 b5}
     set track_pitch 0.6
-    set port_nets {ibias drivep driven}
+    set port_nets {ibias drivep driven sump sumn}
     set edge [expr {$spine_left - 0.8}]
     set circuit_rows [build_rows]
 
@@ -673,9 +696,11 @@ if {[catch {
 
     # one order for lane trunks and channel tracks: each first-stage node stays away from the
     # other side's output, because a capacitor between them bypasses the nulling resistor
-    # with the wrong sign and the loop peaks near 100 mhz
-    set net_order {firstn zp vdd drivep sinkp ibias pbias cbias tail ctail cmc kick mirror
-        dump sense vcm sinkn driven vss zn firstp}
+    # with the wrong sign and the loop peaks near 100 mhz; each summing node lies beside the
+    # first-stage node of its own gate, where coupling only adds to the pair's gate-drain
+    # capacitance, and away from the other one, where it would feed back in phase.
+    set net_order {firstn sump banksump zp vdd drivep sinkp ibias pbias cbias tail ctail cmc kick
+        mirror dump sense vcm sinkn driven vss zn banksumn sumn firstp}
     proc by_order {nets} {
         set ranked {}
         set rest {}
@@ -853,11 +878,11 @@ if {[catch {
     # ports
     foreach half {i q} side {1 -1} {
         set mirror $side
-        foreach net {sump sumn outp outn} {
+        foreach net {outp outn} {
             lassign [dict get $spans($half) $net] lo hi
             tag ${net}_$half metal4 [dict get $spine_x $net] $hi
         }
-        foreach net {drivep driven} {
+        foreach net {drivep driven sump sumn} {
             lassign [dict get $spans($half) lane:$net] lo hi
             tag ${net}_$half metal4 [dict get $lane_x $net] $hi
         }
