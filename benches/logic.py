@@ -69,7 +69,7 @@ def cases():
     listed = []
 
     # RC through the bank's range and past both ends
-    for scale in np.geomspace(0.55, 2.0, 200):
+    for scale in np.geomspace(0.55, 3.0, 200):
         listed.append(Case(MODEL, R_NOMINAL * float(scale), UNIT_C_NOMINAL))
     for offset in (-0.02, -0.003, 0.003, 0.02):
         for scale in np.geomspace(0.6, 1.8, 40):

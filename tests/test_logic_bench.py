@@ -19,19 +19,19 @@ def real(word):
 
 # expected codes
 
-def test_nominal_rc_gives_code_42():
-    # 90.4 units of 35.4 fF meet k * V_ref, and 48 of them are the fixed part
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 42
+def test_nominal_rc_gives_code_57():
+    # 90.4 units of 35.4 fF meet k * V_ref, and 33 of them are the fixed part
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 57
 
 
 def test_rc_beyond_the_bank_gives_the_end_codes():
-    assert logic.expected_code(logic.MODEL, 10e3, 35.4e-15) == 0
+    assert logic.expected_code(logic.MODEL, 15e3, 35.4e-15) == 0
     assert logic.expected_code(logic.MODEL, 2.5e3, 35.4e-15) == 63
 
 
 def test_offset_above_the_threshold_lowers_the_code():
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 39
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 45
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 54
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 60
 
 
 def test_unknown_and_stuck_comparator_codes():
@@ -55,7 +55,7 @@ def test_vectors_hold_exact_reals_and_codes(tmp_path):
     logic.write_vectors(path, [Case(logic.MODEL, 5e3, 35.4e-15, -0.003, cut=73, before=(3.9e3, 35.4e-15, 0.0))])
     header, line = path.read_text().splitlines()
     assert [real(word) for word in header.split()[:3]] == [0.7, 1 / 27e6, 27 / 35]
-    assert int(header.split()[3], 16) == 48
+    assert int(header.split()[3], 16) == 33
     fields = line.split()
     assert [int(fields[0], 16), int(fields[1], 16)] == [logic.MODEL, 73]
     assert [real(word) for word in fields[2:8]] == [3.9e3, 35.4e-15, 0.0, 5e3, 35.4e-15, -0.003]

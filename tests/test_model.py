@@ -17,8 +17,8 @@ C = 3.183e-12
 
 def nominal(**changes):
     values = dict(corner="tt", temperature_c=27.0, vdd=1.2, bias_current_a=10e-6, r_unit=5e3, r_unit_sigma=10.0, r_in=1902.0,
-                  r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((48 + code) * 35.4e-15 for code in range(64)),
-                  bank_node_f=tuple((48 + code) * 35.4e-15 + 0.9e-12 for code in range(64)),
+                  r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((calibration.FIXED_UNITS + code) * 35.4e-15 for code in range(64)),
+                  bank_node_f=tuple((calibration.FIXED_UNITS + code) * 35.4e-15 + 0.9e-12 for code in range(64)),
                   r_switch=1e-6, comparator_offset_v=0.0, ota_a0=1e7,
                   ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_zero_hz=math.inf, ota_noise_white=8e-9,
                   ota_flicker_corner_hz=0.0)
@@ -28,10 +28,10 @@ def nominal(**changes):
 
 def test_known_rc_gives_known_code():
     # 5 kohm and 90 units of 35.4 fF put the ramp 0.4 % above k * V_ref, 91 units 0.7 % below
-    assert calibration.found_code(5e3, 35.4e-15) == 42
-    assert illtrim.search(nominal(), ota=IDEAL)[0] == 42
-    assert illtrim.search(nominal(r_unit=5e3 * 91 / 90 * 1.001), ota=IDEAL)[0] == 41
-    assert calibration.found_code(1e4, 35.4e-15) == 0
+    assert calibration.found_code(5e3, 35.4e-15) == 57
+    assert illtrim.search(nominal(), ota=IDEAL)[0] == 57
+    assert illtrim.search(nominal(r_unit=5e3 * 91 / 90 * 1.001), ota=IDEAL)[0] == 56
+    assert calibration.found_code(1.5e4, 35.4e-15) == 0
     assert calibration.found_code(2.5e3, 35.4e-15) == 63
 
 
@@ -215,6 +215,6 @@ def test_command_reports_and_fails_on_a_garbled_file(tmp_path, capsys):
     save(nominal(), path)
     assert main([str(path)]) == 0
     printed = capsys.readouterr().out
-    assert "model_code = 42" in printed
+    assert "model_code = 57" in printed
     path.write_text("{\"corner\": \"tt\"}")
     assert main([str(path)]) == 1
