@@ -17,7 +17,7 @@ xbankn banksumn outp b0 b1 b2 b3 b4 b5 vdd vss bank
 
 * reset from each summing node to its output
 * across the bank alone it put the lead into the ota's unity-gain loop during reset, which left
-* 53 degrees at fast_hot; the bank still empties, through the lead in about 2 ns
+* 53 degrees at fast_hot; the bank still empties, through the lead in 2 to 3 ns
 xm1 rstn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm2 rstn rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm3 sump rst outn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 10 ns on 4 pf is enough, the comparator samples its own start
