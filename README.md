@@ -71,12 +71,13 @@ item in `signoff/pending`, and its three planted faults were caught.
 The logic rows run once, with no analog corner: the logic bench in Icarus (376 cases around
 the calibration model, and the reset test), and the flow bench through OpenROAD at the kit's
 slow and fast Liberty corners with a 5 % derate. The same run printed the power at the other
-corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The
-model bench's own figures (its predicted code, noise and image-rejection yield, and its cutoff
-budget) are in the command log of each of its runs. Every OTA fixture, the ota testbench's
-and the model bench's, takes its current from the bias cell as the filter does (6.84, 10.26
-and 15.6 uA at slow_cold, tt and fast_hot). The drawn core measures 130,909 um² and carries
-12.4 pF of wiring capacitance, with 66.8 degrees of core_stability at fast_hot (the run of
+corners (6.35 mW at slow_cold, 19.8 mW at fast_hot, where the limit does not apply). The model
+bench's own figures (its predicted code, noise and image-rejection yield, and its cutoff
+budget) are in the command log of each of its runs. Every OTA fixture, the ota testbench's and
+the model bench's, takes its current from the bias cell as the filter does (6.84, 10.26 and
+15.6 uA at slow_cold, tt and fast_hot). The figures above predate the lead resistors and the
+33-unit fixed part. With them the drawn core measures 131,745 um² and carries 12.7 pF of
+wiring capacitance, with 65.0 degrees of core_stability at fast_hot (the run of
 signoff/integrator_iq.toml for the layout as drawn now, which ended SIGNOFF PASS).
 
 Outside CI, the crossed corners, 40 mismatch samples and the drift over temperature ran on
@@ -151,8 +152,8 @@ code 0 until done.
 |---|---|
 | ota | two-stage Miller, NMOS input pair (64/1.5 um) on a 200 uA tail, PMOS first-stage loads of which 40% are driven by the CMFB (fixed loads 36/3 um), PMOS common-source second stage on cascoded 400 uA NMOS sinks, 1.8 pF Miller capacitors with 1.2 kohm rppd nulling resistors, sized for the drawn core's wiring |
 | cmfb | 45 kohm rppd sense pair with 100 fF bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
-| bank | 48 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit (12 um fingers from bit 2, as drawn), off bits' free plates tied to the OTA output by a transmission gate |
-| integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks and a transmission-gate reset switch across each bank, with the OTA's outputs on drivep/driven beside outp/outn |
+| bank | 33 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit (12 um fingers from bit 2, as drawn), off bits' free plates tied to the OTA output by a transmission gate |
+| integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks, a 16/38.4 um rppd lead resistor (R/8) between each OTA input and its bank, and a transmission-gate reset switch from each OTA input to its output, with the OTA's outputs on drivep/driven beside outp/outn |
 | filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too; the lossy stage's Rin and Rf have four times the unit's area for image rejection |
 | replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 4 + 27 + 4 quarter-unit rppd threshold divider (k = 27/35) |
 | comparator | resistor-loaded NMOS preamplifier auto-zeroed through its own drains, an ac-coupled second stage auto-zeroed the same way, 1.44 pF ramp and threshold capacitors, StrongARM latch, SR latch behind equal inverters |
