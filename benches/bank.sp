@@ -80,21 +80,32 @@ xnode vdd 0 ibias_node_i ibias_node_q vcm nsump_i nsumn_i ndrivep_i ndriven_i no
 .control
 set num_threads=1
 save i(vsp) i(vsn) i(vnp) i(vnn)
-echo "code sump_outn sumn_outp sump_node sumn_node" > bank.txt
+echo "code sump_outn sumn_outp sump_node sumn_node sump_node_hf sumn_node_hf" > bank.txt
 let code = 0
 while code < 64
   foreach bit 0 1 2 3 4 5
     let level = floor(code/2^$bit) - 2*floor(code/2^($bit + 1))
     alter vl$bit dc = $&level
   end
-  ac lin 1 1e6 1e6
+  * 1 MHz, and 20 MHz where a lead in series with the bank takes a share of the summing node's
+  * capacitance that sets the bank side's part
+  * ngspice gives a single point for lin 2
+  ac lin 3 1e6 20e6
+  let omega = 2*pi*real(frequency)
+  let last = length(omega) - 1
+  let isp = imag(i(vsp))
+  let isn = imag(i(vsn))
+  let inp = imag(i(vnp))
+  let inn = imag(i(vnn))
   * farads, with the sign of the current that outn's antiphase drive gives the sump bank
-  let sump_outn = -imag(i(vsp))/(2*pi*real(frequency))
-  let sumn_outp = imag(i(vsn))/(2*pi*real(frequency))
+  let sump_outn = -isp[0]/omega[0]
+  let sumn_outp = isn[0]/omega[0]
   * farads, each summing node's current over its own drive
-  let sump_node = -imag(i(vnp))/(2*pi*real(frequency))
-  let sumn_node = imag(i(vnn))/(2*pi*real(frequency))
-  echo "$&code $&sump_outn $&sumn_outp $&sump_node $&sumn_node" >> bank.txt
+  let sump_node = -inp[0]/omega[0]
+  let sumn_node = inn[0]/omega[0]
+  let sump_node_hf = -inp[last]/omega[last]
+  let sumn_node_hf = inn[last]/omega[last]
+  echo "$&code $&sump_outn $&sumn_outp $&sump_node $&sumn_node $&sump_node_hf $&sumn_node_hf" >> bank.txt
   destroy
   let code = code + 1
 end

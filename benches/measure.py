@@ -77,6 +77,23 @@ def f3db(freq, h, reference=100e3):
     return 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
 
 
+def shape_db(freq, h, reference=100e3, low=0.1e6):
+    """Largest departure in dB, from `low` to the -3 dB point, from the third-order Butterworth of the
+    same gain at `reference` and the same -3 dB point."""
+    freq, h = _series(freq, h, "shape_db")
+    h = np.asarray(h, dtype=complex)
+    cutoff = f3db(freq, h, reference)
+    if not reference <= low < cutoff:
+        raise MeasureError(f"shape_db: {low:g} Hz lies outside {reference:g} Hz to the -3 dB point")
+    band = (freq >= low) & (freq <= cutoff)
+    if not np.any(band):
+        raise MeasureError("shape_db: no point between the lower edge and the -3 dB point")
+    corner = (cutoff ** 6 - 2 * reference ** 6) ** (1 / 6)
+    ideal = 10 * np.log10((1 + (reference / corner) ** 6) / (1 + (freq[band] / corner) ** 6))
+    departure = 20 * np.log10(np.abs(h[band])) - gain_db(freq, h, reference) - ideal
+    return float(np.max(np.abs(departure)))
+
+
 def image_rejection_db(response):
     """Image rejection of an I/Q pair for a quadrature input, from its 2 x 2 response at one frequency.
 

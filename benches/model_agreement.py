@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, f3db, read_bank, read_table
+from measure import MeasureError, f3db, read_bank, read_table, shape_db
 from trim import BenchError, calibrate, response, run, start
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -16,12 +16,15 @@ sys.path.insert(0, str(ROOT))
 
 from model import illtrim  # noqa: E402
 from model.__main__ import report  # noqa: E402
+from model.filter import lead_split  # noqa: E402
 from model.ota import Ota, fit, fit_noise, referred_to_input  # noqa: E402
 from model.parameters import ParameterError, Parameters, load, save  # noqa: E402
 
 MISMATCH_COPIES = 200
 CODES = 64
 NOISE_FREQUENCIES = (100e3, 1e6)
+NODE_FREQUENCIES = (1e6, 20e6)
+OFFSET_SEEDS = range(1, 11)
 
 
 def mismatch_header(header):
@@ -44,14 +47,38 @@ def size(cell, instance):
     return found.group(1)
 
 
+def lead_size(text):
+    """Geometry of the rppd that joins sump to the plates of the sump/outn bank in the integrator of
+    `text`, or None where the bank sits on sump itself."""
+    found = re.search(r"^\.subckt\s+integrator\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError("cells/integrator_iq.sp has no subcircuit integrator")
+    body = found.group(0)
+    bank_line = re.search(r"^x\S+\s+(\S+)\s+outn\s.*\bbank\s*(;.*)?$", body, re.IGNORECASE | re.MULTILINE)
+    if not bank_line:
+        raise BenchError("cells/integrator_iq.sp has no bank between a summing net and outn")
+    plates = bank_line.group(1)
+    if plates == "sump":
+        return None
+    for line in body.splitlines():
+        fields = line.split(";")[0].split()
+        if (len(fields) > 4 and fields[0].lower().startswith("x") and fields[4] == "rppd"
+                and {fields[1], fields[2]} == {"sump", plates}):
+            return " ".join(field for field in fields[5:] if re.match(r"(w|l|ng)=", field, re.IGNORECASE))
+    raise BenchError(f"cells/integrator_iq.sp puts the sump/outn bank on {plates} with no rppd from sump")
+
+
 def devices(decks, work):
     """Unit R, input R, feedback R and unit C, nominal and as many drawn copies, and the replica's
     forward switch."""
     unit, input_size, feedback_size = (size("filter_iq.sp", name) for name in ("xr2p", "xrinp", "xrfp"))
     cap = size("bank.sp", "xcf0")
     switch_size = size("replica.sp", "xmfp")
+    lead = lead_size((ROOT / "cells" / "integrator_iq.sp").read_text())
     lines = ["vhi hi 0 0.7", "vac ac 0 dc 0.65 ac 1"]
     copies = {"unit": unit, "input": input_size, "feedback": feedback_size}
+    if lead:
+        copies["lead"] = lead
     for name, geometry in copies.items():
         for index in range(MISMATCH_COPIES):
             lines.append(f"x{name}{index} hi {name}{index} 0 rppd {geometry} b=0")
@@ -98,17 +125,18 @@ xcap ac cap cap_cmim {cap}
 vscap cap 0 0
 xswitch sw 0 swd vcm sg13_lv_pmos {switch_size}
 vsswitch swd 0 0.645
+{f"xlead hi lead 0 rppd {lead} b=0{chr(10)}vslead lead 0 0.6" if lead else ""}
 .control
 set num_threads=1
 dc vhi 0.7 0.7 0.1
-wrdata nominal_r.txt i(vsunit) i(vsinput) i(vsfeedback) i(vsswitch)
+wrdata nominal_r.txt i(vsunit) i(vsinput) i(vsfeedback) i(vsswitch){" i(vslead)" if lead else ""}
 ac lin 1 1meg 1meg
 wrdata nominal_c.txt imag(i(vscap))
 .endc
 .end
 """
     run(work, "nominal", deck)
-    unit_i, input_i, feedback_i, switch_i = read_single(work / "nominal_r.txt", 4)
+    unit_i, input_i, feedback_i, switch_i, *lead_i = read_single(work / "nominal_r.txt", 5 if lead else 4)
     unit_c = abs(read_single(work / "nominal_c.txt", 1, frequency=True)[0]) / (2 * math.pi * 1e6)
     return {
         "r_unit": 0.1 / abs(unit_i), "r_unit_sigma": float(np.std(drawn["unit"], ddof=1)),
@@ -116,6 +144,8 @@ wrdata nominal_c.txt imag(i(vscap))
         "r_feedback": 0.1 / abs(feedback_i), "r_feedback_sigma": float(np.std(drawn["feedback"], ddof=1)),
         "c_unit": unit_c, "c_unit_sigma": float(np.std(caps, ddof=1)),
         "r_switch": 0.01 / abs(switch_i),
+        "r_lead": 0.1 / abs(lead_i[0]) if lead else 0.0,
+        "r_lead_sigma": float(np.std(drawn["lead"], ddof=1)) if lead else 0.0,
     }
 
 
@@ -156,14 +186,30 @@ echo "bias_current $&current"
     return float(found[0])
 
 
-def bank(decks, work):
-    """Feedback capacitance of the drawn sump/outn bank and the sump node's own capacitance at
-    every code, from the bank testbench's own deck, so that the model and the bank rows read one
-    measurement."""
+def bank(decks, work, r_lead):
+    """Feedback capacitance of the drawn sump/outn bank, the sump node's own capacitance and its part on
+    the OTA's side of the lead at every code, from the bank testbench's own deck, so that the model
+    and the bank rows read one measurement.
+
+    With a lead the node's capacitance at the deck's two frequencies gives the split, and both
+    capacitances are taken back to zero frequency, where the lead takes no share."""
     body = decks.project("benches/bank.sp").splitlines()[1:]
     run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
     banks = read_bank(work / "bank.txt", CODES)
-    return [float(value) for value in banks["sump_outn"]], [float(value) for value in banks["sump_node"]]
+    feedback, node = banks["sump_outn"], banks["sump_node"]
+    if not r_lead:
+        return [float(value) for value in feedback], [float(value) for value in node], [0.0] * CODES
+    banks_f, nodes_f, gates_f = [], [], []
+    for code in range(CODES):
+        try:
+            gate, bank_side = lead_split(node[code], banks["sump_node_hf"][code], *NODE_FREQUENCIES, r_lead)
+        except ValueError as error:
+            raise BenchError(f"code {code}: {error}") from error
+        lag = 1 + (2 * math.pi * NODE_FREQUENCIES[0] * r_lead * bank_side) ** 2
+        banks_f.append(float(feedback[code] * lag))
+        nodes_f.append(float(gate + bank_side))
+        gates_f.append(float(gate))
+    return banks_f, nodes_f, gates_f
 
 
 def quiet_feedback():
@@ -219,6 +265,45 @@ wrdata ota_noise.txt onoise_spectrum
             "ota_noise_white": white, "ota_flicker_corner_hz": corner}
 
 
+def sampled_header(header, seed):
+    """The same corner with every device's mismatch models, drawn from `seed`."""
+    text = re.sub(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+[a-z]+_[a-z]+)\s*$", r"\1_mismatch", header,
+                  flags=re.IGNORECASE | re.MULTILINE)
+    if not re.search(r"^\.lib\s+\S+cornerMOSlv\.lib\s+\w+_mismatch\s*$", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError("header has no low-voltage MOS corner to turn into its mismatch models")
+    text, count = re.subn(r"^(\.options?\s.*?)\bseed=\S+", rf"\g<1>seed={seed}", text, flags=re.IGNORECASE | re.MULTILINE)
+    return text if count else f"{text}\n.option seed={seed}"
+
+
+def ota_offset(decks, work):
+    """Sigma of the OTA's input offset over mismatch seeds, both halves of the ota fixture's quiet
+    integrator, whose output follows the offset at dc."""
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        deck = f"""model ota offset, seed {seed}
+{sampled_header(decks.header, seed)}
+{decks.project("benches/loads.sp", "benches/ota_fixture.sp")}
+vdd vdd 0 {{vdd}}
+xquiet vdd quiet
+.control
+set num_threads=1
+op
+let offset_i = v(xquiet.outp_i) - v(xquiet.outn_i)
+let offset_q = v(xquiet.outp_q) - v(xquiet.outn_q)
+echo "ota_offset $&offset_i $&offset_q"
+.endc
+.end
+"""
+        text = run(work, f"ota_offset_{seed}", deck)
+        found = re.findall(r"^ota_offset (\S+) (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"ota offset, seed {seed}: expected one line of two offsets, found {len(found)}")
+        offsets += [float(value) for value in found[0]]
+    if not all(math.isfinite(value) and abs(value) < 0.05 for value in offsets) or len(set(offsets)) < 2:
+        raise BenchError(f"ota offsets {offsets} are not those of mismatch draws")
+    return float(np.std(offsets, ddof=1))
+
+
 def comparator(decks, work):
     """Offset of the comparator testbench's bisection, referred to the differential ramp."""
     body = decks.project("benches/comparator.sp").splitlines()[1:]
@@ -239,13 +324,27 @@ def main():
     values.update(devices(decks, work))
     current = bias(decks, work)
     values["bias_current_a"] = current
-    values["bank_f"], values["bank_node_f"] = bank(decks, work)
+    values["bank_f"], values["bank_node_f"], values["bank_gate_f"] = bank(decks, work, values["r_lead"])
     values.update(ota(decks, work, values["bank_f"], values["bank_node_f"]))
+    values["ota_offset_sigma_v"] = ota_offset(decks, work)
     values["comparator_offset_v"] = comparator(decks, work)
     save(Parameters(**values), work / "parameters.json")
     print(f"bias_current_ua = {current * 1e6:.6g}")
     print(f"ota_gbw_mhz = {values['ota_gbw_hz'] / 1e6:.6g}")
     print(f"ota second pole {values['ota_second_pole_hz'] / 1e6:.6g} MHz, zero {values['ota_zero_hz'] / 1e6:.6g} MHz")
+    print(f"ota offset sigma {values['ota_offset_sigma_v'] * 1e3:.3g} mV over seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]}")
+    if values["r_lead"]:
+        gate = np.array(values["bank_gate_f"])
+        side = np.array(values["bank_node_f"]) - np.array(values["bank_f"]) - gate
+        print(f"lead {values['r_lead']:.6g} ohm, sigma {values['r_lead_sigma']:.3g} ohm")
+        print(f"summing node on the ota's side of the lead: {gate.min() * 1e12:.3f} to {gate.max() * 1e12:.3f} pF, "
+              f"on the bank's side beyond the bank: {side.min() * 1e12:.3f} to {side.max() * 1e12:.3f} pF")
+    else:
+        print("no lead between the summing node and the bank in cells/integrator_iq.sp")
+    banks = read_bank(work / "bank.txt", CODES)
+    fall = banks["sump_node"] - banks["sump_node_hf"]
+    print(f"summing node's fall from {NODE_FREQUENCIES[0] / 1e6:g} to {NODE_FREQUENCIES[1] / 1e6:g} MHz: "
+          f"{fall.min() * 1e15:.1f} to {fall.max() * 1e15:.1f} fF")
     for code in (7, 15, 31, 47):
         step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]
         print(f"bank step from code {code} to {code + 1}: {step:.2f} units")
@@ -271,6 +370,7 @@ def main():
         measured = f3db(freq, h)
         error = (model_hz - measured) / measured * 100
         print(f"f3db_mhz = {measured / 1e6:.6g}")
+        print(f"shape_db = {shape_db(freq, h):.4g}")
         print(f"cutoff_error_signed_pct = {error:.4g}")
         print(f"cutoff_error_pct = {abs(error):.4g}")
     return 0

@@ -8,6 +8,11 @@ A bank of feedback capacitance C_fb to its own output and C_x to the other outpu
 s (C_fb + C_x) x - s (C_fb - C_x) u at its summing node. The channel's c is the bank's C_fb - C_x,
 and c_node is the rest of the node's own capacitance: 2 C_x, plates and wiring to ground and the
 OTA's input.
+
+The phase lead is a resistor R_z between the summing node x and the bank's own plates. c_gate is
+the part of c_node on x's side (the OTA's input and its wiring), and c_bank = c_node - c_gate sits
+with the bank behind R_z. With tau = R_z (c + c_bank) the bank's branch then gives
+s (c + c_bank) x / (1 + s tau) - s c u / (1 + s tau), and c_gate stays as s c_gate x.
 """
 
 import math
@@ -36,6 +41,10 @@ class Channel:
     c_node_1: float = 0.0
     c_node_2: float = 0.0
     c_node_3: float = 0.0
+    r_lead: float = 0.0
+    c_gate_1: float = 0.0
+    c_gate_2: float = 0.0
+    c_gate_3: float = 0.0
 
     def resistors(self):
         """Each resistor pair as (name, value, summing node, node at its far end)."""
@@ -54,6 +63,19 @@ class Channel:
     def node_capacitors(self):
         return [self.c_node_1, self.c_node_2, self.c_node_3]
 
+    def gate_capacitors(self):
+        return [self.c_gate_1, self.c_gate_2, self.c_gate_3]
+
+    def lead_factors(self, s):
+        """Per stage, the bank side's capacitance c + c_bank and s tau / (1 + s tau), which the lead takes
+        from each term of the bank's branch."""
+        factors = []
+        for c, c_node, c_gate in zip(self.capacitors(), self.node_capacitors(), self.gate_capacitors()):
+            bank_side = np.asarray(c) + np.asarray(c_node) - np.asarray(c_gate)
+            s_tau = s * self.r_lead * bank_side
+            factors.append((bank_side, s_tau / (1 + s_tau)))
+        return factors
+
     def system(self, s):
         """Matrix M and input column b of M [x1 x2 x3 u1 u2 u3] = b * v_in at one complex frequency.
 
@@ -61,7 +83,7 @@ class Channel:
         """
         shape = np.broadcast_shapes(*(np.shape(value) for value in
                                       [r for _, r, _, _ in self.resistors()] + self.capacitors()
-                                      + self.node_capacitors()))
+                                      + self.node_capacitors() + self.gate_capacitors() + [self.r_lead]))
         m = np.zeros(shape + (6, 6), dtype=complex)
         b = np.zeros(shape + (6,), dtype=complex)
         for _, r, node, far in self.resistors():
@@ -72,9 +94,11 @@ class Channel:
             else:
                 sign, stage = far
                 m[..., node, 3 + stage] += g if sign == "u" else -g
-        for stage, (c, c_node) in enumerate(zip(self.capacitors(), self.node_capacitors())):
-            m[..., stage, stage] -= s * (np.asarray(c) + np.asarray(c_node))
-            m[..., stage, 3 + stage] += s * np.asarray(c)
+        # written as the terms without the lead less its share, so no lead gives the same matrix exactly
+        for stage, (c, c_node, (bank_side, lead)) in enumerate(zip(self.capacitors(), self.node_capacitors(),
+                                                                   self.lead_factors(s))):
+            m[..., stage, stage] -= s * (np.asarray(c) + np.asarray(c_node)) - lead * s * bank_side
+            m[..., stage, 3 + stage] += s * np.asarray(c) - lead * s * np.asarray(c)
         gain = self.ota.gain(s)
         for stage in range(3):
             m[..., 3 + stage, 3 + stage] = 1
@@ -100,15 +124,21 @@ class Channel:
         A resistor pair injects a differential current of 2 * 4kT / R into its summing node; an
         OTA's differential input noise sits in series with its input, u = -A (x + e).
         The source's own 50 ohm pair counts, as it does in the transistor testbench.
+        A lead pair's current reaches x through its bank as 2 * 4kT R_z |s (c + c_bank) / (1 + s tau)|^2.
         """
         kt4 = 4 * BOLTZMANN * temperature
-        names = [name for name, _, _, _ in self.resistors()] + [f"ota_{stage + 1}" for stage in range(3)]
+        names = ([name for name, _, _, _ in self.resistors()] + [f"r_lead_{stage + 1}" for stage in range(3)]
+                 + [f"ota_{stage + 1}" for stage in range(3)])
         power = {name: np.zeros(len(freq)) for name in names}
         for index, f in enumerate(freq):
-            m, _ = self.system(2j * math.pi * f)
+            s = 2j * math.pi * f
+            m, _ = self.system(s)
             output = -np.linalg.inv(m)[5]
             for name, r, node, _ in self.resistors():
                 power[name][index] = abs(output[node]) ** 2 * 2 * kt4 / r
+            for stage, (bank_side, _) in enumerate(self.lead_factors(s)):
+                through = s * bank_side / (1 + s * self.r_lead * bank_side)
+                power[f"r_lead_{stage + 1}"][index] = abs(output[stage]) ** 2 * 2 * kt4 * self.r_lead * abs(through) ** 2
             gain = self.ota.gain(2j * math.pi * f)
             density = self.ota.noise_density(f)
             for stage in range(3):
@@ -139,3 +169,55 @@ def f3db(channel, reference=100e3, low=1e6, high=100e6):
         else:
             above = middle
     return 10 ** ((below + above) / 2)
+
+
+def butterworth_db(freq, cutoff, reference=100e3):
+    """Third-order Butterworth in dB against its gain at `reference`, with its -3 dB point against
+    that gain at `cutoff`."""
+    corner = (cutoff ** 6 - 2 * reference ** 6) ** (1 / 6)
+    freq = np.asarray(freq, dtype=float)
+    return 10 * np.log10((1 + (reference / corner) ** 6) / (1 + (freq / corner) ** 6))
+
+
+def departure_db(channel, reference=100e3, low=0.1e6, points=400):
+    """Frequencies from `low` to the -3 dB point and the response's departure there, in dB, from the
+    Butterworth of the same gain at `reference` and the same -3 dB point."""
+    cutoff = f3db(channel, reference)
+    freq = np.geomspace(low, cutoff, points)
+    gain = 20 * np.log10(abs(channel.response([reference])[0]))
+    return freq, 20 * np.log10(np.abs(channel.response(freq))) - gain - butterworth_db(freq, cutoff, reference)
+
+
+def shape_db(channel, reference=100e3, low=0.1e6):
+    return float(np.max(np.abs(departure_db(channel, reference, low)[1])))
+
+
+def lead_split(low, high, f_low, f_high, r_lead):
+    """OTA side's capacitance c_gate and bank side's c + c_bank of a summing node whose own capacitance
+    reads `low` at f_low and `high` at f_high, with the OTA's outputs held.
+
+    Such a node reads c_gate + C_t / (1 + (w R_z C_t)^2) with C_t = c + c_bank, so the fall between the
+    two frequencies gives C_t, which bisection finds: the fall grows with C_t up to the capacitance
+    at f_low.
+    """
+    if not (r_lead > 0 and 0 < f_low < f_high and high > 0):
+        raise ValueError("lead split needs a lead, two rising frequencies and a positive capacitance")
+
+    def reading(bank_side, f):
+        return bank_side / (1 + (2 * math.pi * f * r_lead * bank_side) ** 2)
+
+    def fall(bank_side):
+        return reading(bank_side, f_low) - reading(bank_side, f_high)
+
+    if not 0 < low - high < fall(low):
+        raise ValueError(f"the summing node falls {(low - high) * 1e15:.1f} fF from {f_low:g} to {f_high:g} Hz, "
+                         f"which no bank side behind {r_lead:.4g} ohm gives")
+    below, above = 0.0, low
+    for _ in range(100):
+        middle = (below + above) / 2
+        if fall(middle) < low - high:
+            below = middle
+        else:
+            above = middle
+    bank_side = (below + above) / 2
+    return low - reading(bank_side, f_low), bank_side

@@ -2,6 +2,8 @@
 
 import dataclasses
 import math
+from dataclasses import dataclass
+from fractions import Fraction
 
 import numpy as np
 
@@ -17,6 +19,12 @@ NOISE_BAND_HZ = (0.1e6, 10e6)
 IMAGE_DRAWS = 10000
 BUDGET_DRAWS = 2000
 SEED = 1
+SPECIFICATION_PCT = 4.0
+PROJECT_PCT = 2.5
+# the comparator's mismatch row holds its offset's sigma to this, and the model takes the bound
+COMPARATOR_OFFSET_SIGMA_V = 0.54e-3
+# threshold divider units are a quarter of the filter unit's length
+DIVIDER_UNIT_AREA_RATIO = 0.25
 IDEAL_OTA = Ota(a0=1e7, gbw_hz=1e14, second_pole_hz=math.inf, noise_white=0.0)
 
 
@@ -24,28 +32,34 @@ def replica_resistance(parameters, switch=True):
     return 3 * parameters.r_unit + (parameters.r_switch if switch else 0.0)
 
 
-def search(parameters, ota=None, offset=None, switch=True):
+def search(parameters, ota=None, offset=None, switch=True, lead=True):
     """Code and bit trials of the search, each trial judged on the replica's ramp."""
     ota = parameters.ota if ota is None else ota
     offset = parameters.comparator_offset_v if offset is None else offset
     resistance = replica_resistance(parameters, switch)
 
     def decide(code):
-        c = parameters.bank(code)
-        ramp = replica.ramp(V_REF, PERIOD, resistance, c, ota, parameters.node(code) - c)
-        return ramp > calibration.THRESHOLD_RATIO * V_REF + offset
+        return replica_ramp(parameters, code, ota, resistance, lead) > calibration.THRESHOLD_RATIO * V_REF + offset
 
     return calibration.search(decide)
 
 
-def channel(parameters, code, ota=None):
-    """Every stage is the same drawn core, so each carries the bank's and the summing node's
-    capacitance of the code."""
+def replica_ramp(parameters, code, ota, resistance, lead=True):
+    c = parameters.bank(code)
+    return replica.ramp(V_REF, PERIOD, resistance, c, ota, parameters.node(code) - c,
+                        parameters.r_lead if lead else 0.0, parameters.gate(code))
+
+
+def channel(parameters, code, ota=None, lead=True):
+    """Every stage is the same drawn core, so each carries the bank's, the summing node's and the
+    lead's capacitance and resistance of the code."""
     c = parameters.bank(code)
     c_node = parameters.node(code) - c
+    c_gate = parameters.gate(code)
     r = parameters.r_unit
     return Channel(r_in=parameters.r_in, r_feedback=parameters.r_feedback, r_2=r, r_q=r, r_3=r, r_4=r, c_1=c, c_2=c, c_3=c,
-                   ota=parameters.ota if ota is None else ota, c_node_1=c_node, c_node_2=c_node, c_node_3=c_node)
+                   ota=parameters.ota if ota is None else ota, c_node_1=c_node, c_node_2=c_node, c_node_3=c_node,
+                   r_lead=parameters.r_lead if lead else 0.0, c_gate_1=c_gate, c_gate_2=c_gate, c_gate_3=c_gate)
 
 
 def calibrated_cutoff(parameters):
@@ -71,56 +85,96 @@ def decision_hz(ratio):
     return 3 * ratio / (2 * math.pi * PERIOD)
 
 
-def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
-    """Cutoff error lines in percent of the cutoff: systematic ones as numbers, random ones as
-    (mean, sigma) over draws.
+@dataclass(frozen=True)
+class BudgetLine:
+    """Cutoff error in percent: its range and its parts. A part is a number for a systematic
+    shift or an array of draws for a random one."""
+    low: float
+    high: float
+    parts: dict
 
-    The code step compares the ideal cutoff at the code found with the target. The others are
-    the shift that each effect alone gives, taken without the code step.
+
+def _random_line(parts):
+    total = sum(parts.values())
+    mean, sigma = float(np.mean(total)), float(np.std(total))
+    return BudgetLine(mean - 3 * sigma, mean + 3 * sigma, parts)
+
+
+def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
+    """Cutoff error lines in percent of the target, and their sum.
+
+    The code step line holds the decision's place: the ideal search ends between the decision and
+    one step above it. Each other line is the shift that its effects alone give at the code found.
     """
     k = calibration.THRESHOLD_RATIO
+    rng = np.random.default_rng(seed)
     c = parameters.bank(code)
-    c_node = parameters.node(code) - c
     lines = {}
 
-    ideal_code, _ = search(parameters, ota=IDEAL_OTA, offset=0.0, switch=False)
-    ideal_c = parameters.bank(ideal_code)
-    lines["code step"] = (1 / (2 * math.pi * parameters.r_unit * ideal_c) / TARGET_HZ - 1) * 100
+    decision = decision_hz(k)
+    ideal_code, _ = search(parameters, ota=IDEAL_OTA, offset=0.0, switch=False, lead=False)
+    above = min(ideal_code + 1, calibration.CODES - 1)
+    step = parameters.bank(above) / parameters.bank(above - 1)
+    ideal_cutoff = 1 / (2 * math.pi * parameters.r_unit * parameters.bank(ideal_code))
+    lines["code step"] = BudgetLine((decision / TARGET_HZ - 1) * 100, (decision * step / TARGET_HZ - 1) * 100,
+                                    {"decision": (decision / TARGET_HZ - 1) * 100,
+                                     f"ideal search's code {ideal_code}": (ideal_cutoff / TARGET_HZ - 1) * 100})
 
-    lines["comparator offset"] = parameters.comparator_offset_v / (k * V_REF) * 100
-
-    # the ramp falls short by the OTA's error, so the search settles on a smaller C
-    ratio = (replica.ideal_ramp(V_REF, PERIOD, 3 * parameters.r_unit, c)
-             / replica.ramp(V_REF, PERIOD, 3 * parameters.r_unit, c, parameters.ota, c_node))
-    lines["replica OTA gain and GBW"] = (ratio - 1) * 100
-    lines["filter OTA gain and GBW"] = (f3db(channel(parameters, code)) / f3db(channel(parameters, code, IDEAL_OTA))
-                                        - 1) * 100
-    lines["steering switch resistance"] = parameters.r_switch / (3 * parameters.r_unit) * 100
+    # offsets: the comparator's adds to the threshold, the replica OTA's takes from the reference
+    offset = parameters.comparator_offset_v + rng.normal(0, COMPARATOR_OFFSET_SIGMA_V, draws)
+    random = {"comparator offset after auto-zero": offset / (k * V_REF) * 100,
+              "replica OTA offset": rng.normal(0, parameters.ota_offset_sigma_v, draws) / V_REF * 100}
 
     # replica against filter: the replica's three units and bank against each filter stage's own
-    rng = np.random.default_rng(seed)
     units = calibration.FIXED_UNITS + code
     c_sigma = parameters.c_unit_sigma / parameters.c_unit / math.sqrt(units)
     r_sigma = parameters.r_unit_sigma / parameters.r_unit
     replica_rc = ((1 + rng.normal(0, r_sigma / math.sqrt(6), draws))
                   * (1 + rng.normal(0, c_sigma / math.sqrt(2), draws)))
-    filter_shift = _filter_draws(parameters, code, rng, draws, c_sigma)
-    shift = (filter_shift * replica_rc - 1) * 100
-    lines["replica against filter, R and C"] = (float(np.mean(shift)), float(np.std(shift)))
+    random["replica against filter R and C"] = (_filter_draws(parameters, code, rng, draws, c_sigma) * replica_rc
+                                                - 1) * 100
 
     # kT/C at the auto-zero and at the strobe on both bank halves, and the 3R's noise over the window
     kt = BOLTZMANN * parameters.temperature_k
     sampled = 4 * kt / c
     integrated = 2 * (4 * kt / (3 * parameters.r_unit)) * PERIOD / 2 / c ** 2
-    lines["replica noise"] = (0.0, math.sqrt(sampled + integrated) / (k * V_REF) * 100)
+    random["noise"] = rng.normal(0, math.sqrt(sampled + integrated) / (k * V_REF) * 100, draws)
+    lines["random, 3 sigma"] = _random_line(random)
+
+    # the ramp falls short by the OTA's error, so the search settles on a smaller C
+    resistance = 3 * parameters.r_unit
+    replica_shift = replica.ideal_ramp(V_REF, PERIOD, resistance, c) / replica_ramp(parameters, code, parameters.ota,
+                                                                                     resistance)
+    filter_shift = f3db(channel(parameters, code)) / f3db(channel(parameters, code, IDEAL_OTA, lead=False))
+    switch_shift = 1 + parameters.r_switch / resistance
+    systematic = replica_shift * filter_shift * switch_shift
+    lines["systematic, replica against filter"] = BudgetLine(
+        (systematic - 1) * 100, (systematic - 1) * 100,
+        {"replica OTA gain and GBW": (replica_shift - 1) * 100,
+         "filter OTAs and lead": (filter_shift - 1) * 100,
+         "OTA gain and GBW after calibration": (replica_shift * filter_shift - 1) * 100,
+         "steering switch resistance": (switch_shift - 1) * 100})
+
+    # the divider is k's denominator in equal units, k's numerator of them between thp and thn
+    ratio = Fraction(k).limit_denominator(1000)
+    unit_sigma = DIVIDER_UNIT_AREA_RATIO ** -0.5 * r_sigma
+    middle = rng.normal(0, unit_sigma / math.sqrt(ratio.numerator), draws)
+    ends = rng.normal(0, unit_sigma / math.sqrt(ratio.denominator - ratio.numerator), draws)
+    divider = {"divider": (1 - k) * (middle - ends) * 100}
+    lines["window, divider, reference, charge injection"] = _random_line(divider)
+
+    lines["sum"] = BudgetLine(sum(line.low for line in lines.values()), sum(line.high for line in lines.values()), {})
     return lines
 
 
 def _filter_draws(parameters, code, rng, draws, c_sigma):
-    """Cutoff of a channel with every resistor pair and bank drawn, over the nominal one."""
-    base = channel(parameters, code, IDEAL_OTA)
+    """Cutoff of a channel with every resistor pair and bank drawn, over the nominal one. One lead
+    draw stands for all three stages, which overstates its small share."""
+    base = channel(parameters, code)
     r_sigmas = {"r_feedback": parameters.r_feedback_sigma / parameters.r_feedback,
                 **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4")}}
+    if parameters.r_lead > 0:
+        r_sigmas["r_lead"] = parameters.r_lead_sigma / parameters.r_lead
     drawn = dataclasses.replace(
         base,
         **{name: getattr(base, name) * (1 + rng.normal(0, sigma / math.sqrt(2), draws))

@@ -29,8 +29,12 @@ class Parameters:
     c_unit_sigma: float
     bank_f: tuple
     bank_node_f: tuple
+    bank_gate_f: tuple
+    r_lead: float
+    r_lead_sigma: float
     r_switch: float
     comparator_offset_v: float
+    ota_offset_sigma_v: float
     ota_a0: float
     ota_gbw_hz: float
     ota_second_pole_hz: float
@@ -55,6 +59,12 @@ class Parameters:
             raise ValueError(f"code {code} outside 0 to {CODES - 1}")
         return self.bank_node_f[code]
 
+    def gate(self, code):
+        """The part of the summing node's own capacitance on the OTA's side of the lead, zero without a lead."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+        return self.bank_gate_f[code]
+
     @property
     def ota(self):
         return Ota(self.ota_a0, self.ota_gbw_hz, self.ota_second_pole_hz, self.ota_noise_white,
@@ -64,7 +74,9 @@ class Parameters:
 POSITIVE = {"bias_current_a", "r_unit", "r_in", "r_feedback", "c_unit", "r_switch", "ota_a0", "ota_gbw_hz", "ota_second_pole_hz",
             "ota_zero_hz", "ota_noise_white"}
 OUT_OF_BAND = {"ota_second_pole_hz", "ota_zero_hz"}
-NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz"}
+NON_NEGATIVE = {"r_unit_sigma", "r_in_sigma", "r_feedback_sigma", "c_unit_sigma", "ota_flicker_corner_hz", "r_lead",
+                "r_lead_sigma", "ota_offset_sigma_v"}
+TABLES = ("bank_f", "bank_node_f", "bank_gate_f")
 
 
 def load(path):
@@ -79,16 +91,20 @@ def load(path):
     unknown = sorted(data.keys() - names)
     if missing or unknown:
         raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
-    for name in ("bank_f", "bank_node_f"):
+    for name in TABLES:
         table = data[name]
         if (not isinstance(table, list) or len(table) != CODES
-                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value >= 0
                            and math.isfinite(value) for value in table)):
-            raise ParameterError(f"{path}: {name} must list {CODES} positive capacitances, one a code")
+            raise ParameterError(f"{path}: {name} must list {CODES} capacitances, one a code")
         data[name] = tuple(float(value) for value in table)
+    if not all(value > 0 for value in data["bank_f"]):
+        raise ParameterError(f"{path}: bank_f must be positive at every code")
     if any(node <= bank for node, bank in zip(data["bank_node_f"], data["bank_f"])):
         raise ParameterError(f"{path}: bank_node_f must exceed bank_f at every code")
-    for name in names - {"corner", "bank_f", "bank_node_f"}:
+    if any(gate >= node - bank for gate, node, bank in zip(data["bank_gate_f"], data["bank_node_f"], data["bank_f"])):
+        raise ParameterError(f"{path}: bank_gate_f must stay below bank_node_f less bank_f at every code")
+    for name in names - {"corner", *TABLES}:
         value = data[name]
         if isinstance(value, str) and value == "inf" and name in OUT_OF_BAND:
             data[name] = value = math.inf
@@ -100,6 +116,8 @@ def load(path):
             raise ParameterError(f"{path}: {name} must not be negative")
         if math.isinf(value) and name not in OUT_OF_BAND:
             raise ParameterError(f"{path}: {name} is infinite")
+    if data["r_lead"] > 0 and not all(value > 0 for value in data["bank_gate_f"]):
+        raise ParameterError(f"{path}: a lead needs bank_gate_f positive at every code")
     if not isinstance(data["corner"], str) or not data["corner"]:
         raise ParameterError(f"{path}: corner must be named")
     return Parameters(**data)
@@ -107,8 +125,8 @@ def load(path):
 
 def save(parameters, path):
     data = asdict(parameters)
-    data["bank_f"] = list(data["bank_f"])
-    data["bank_node_f"] = list(data["bank_node_f"])
+    for name in TABLES:
+        data[name] = list(data[name])
     for name in OUT_OF_BAND:
         if math.isinf(data[name]):
             data[name] = "inf"

@@ -61,6 +61,27 @@ def test_f3db_fails_on_garbled_input():
         measure.f3db(freq[::-1], butterworth3(freq, 10e6))
 
 
+def test_shape_of_a_butterworth_is_zero():
+    freq = log_grid()
+    assert measure.shape_db(freq, butterworth3(freq, 10e6, 2.512)) < 1e-3
+
+
+def test_shape_of_a_known_q_error():
+    # a biquad Q of 1.1 stands 0.41 dB above the Butterworth of the same -3 dB point
+    freq = log_grid(points=4000)
+    s = 1j * freq / 10e6
+    response = 2.512 / ((1 + s) * (1 + s / 1.1 + s * s))
+    assert measure.shape_db(freq, response) == pytest.approx(0.408, abs=0.002)
+
+
+def test_shape_fails_without_a_cutoff_or_band():
+    freq = log_grid()
+    with pytest.raises(MeasureError):
+        measure.shape_db(freq, np.full(freq.size, 1 + 0j))
+    with pytest.raises(MeasureError):
+        measure.shape_db(freq, butterworth3(freq, 10e6), low=20e6)
+
+
 def test_gain_is_8_db_for_2_512():
     freq = log_grid()
     assert measure.gain_db(freq, butterworth3(freq, 10e6, 2.512), 100e3) == pytest.approx(8.0, abs=0.01)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import calibration, illtrim, replica
-from model.filter import BOLTZMANN, butterworth_channel, f3db
+from model.filter import BOLTZMANN, butterworth_channel, butterworth_db, f3db, lead_split, shape_db
 from model.ota import Ota, fit, fit_noise, referred_to_input
 from model.parameters import ParameterError, Parameters, load, save
 
@@ -19,7 +19,8 @@ def nominal(**changes):
     values = dict(corner="tt", temperature_c=27.0, vdd=1.2, bias_current_a=10e-6, r_unit=5e3, r_unit_sigma=10.0, r_in=1902.0,
                   r_in_sigma=6.0, r_feedback=5e3, r_feedback_sigma=10.0, c_unit=35.4e-15, c_unit_sigma=0.07e-15, bank_f=tuple((48 + code) * 35.4e-15 for code in range(64)),
                   bank_node_f=tuple((48 + code) * 35.4e-15 + 0.9e-12 for code in range(64)),
-                  r_switch=1e-6, comparator_offset_v=0.0, ota_a0=1e7,
+                  bank_gate_f=(0.0,) * 64, r_lead=0.0, r_lead_sigma=0.0,
+                  r_switch=1e-6, comparator_offset_v=0.0, ota_offset_sigma_v=0.0, ota_a0=1e7,
                   ota_gbw_hz=1e14, ota_second_pole_hz=math.inf, ota_zero_hz=math.inf, ota_noise_white=8e-9,
                   ota_flicker_corner_hz=0.0)
     values.update(changes)
@@ -188,6 +189,14 @@ def test_parameter_file_round_trip(tmp_path):
     lambda data: data.pop("ota_zero_hz"),
     lambda data: data.update(ota_zero_hz=-330e6),
     lambda data: data.update(ota_zero_hz="330 MHz"),
+    lambda data: data.pop("bank_gate_f"),
+    lambda data: data.update(bank_gate_f=data["bank_gate_f"][:63]),
+    lambda data: data.update(bank_gate_f=data["bank_gate_f"][:63] + [-1e-15]),
+    lambda data: data.update(bank_gate_f=[node - bank for node, bank in zip(data["bank_node_f"], data["bank_f"])]),
+    lambda data: data.update(r_lead=-1.0),
+    lambda data: data.update(r_lead=625.0),
+    lambda data: data.update(r_lead_sigma="inf"),
+    lambda data: data.pop("ota_offset_sigma_v"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     path = tmp_path / "parameters.json"
@@ -218,3 +227,218 @@ def test_command_reports_and_fails_on_a_garbled_file(tmp_path, capsys):
     assert "model_code = 42" in printed
     path.write_text("{\"corner\": \"tt\"}")
     assert main([str(path)]) == 1
+
+
+# phase lead
+
+def explicit_system(channel, s):
+    """The channel's node equations with each bank's plates as a node of their own behind the lead,
+    rows x1 to x3, u1 to u3, then the plates v1 to v3."""
+    m = np.zeros((9, 9), dtype=complex)
+    b = np.zeros(9, dtype=complex)
+    for _, r, node, far in channel.resistors():
+        m[node, node] -= 1 / r
+        if far == "in":
+            b[node] -= 1 / r
+        else:
+            sign, stage = far
+            m[node, 3 + stage] += 1 / r if sign == "u" else -1 / r
+    g_lead = 1 / channel.r_lead
+    for stage, (c, c_node, c_gate) in enumerate(zip(channel.capacitors(), channel.node_capacitors(),
+                                                    channel.gate_capacitors())):
+        m[stage, stage] -= s * c_gate + g_lead
+        m[stage, 6 + stage] += g_lead
+        m[6 + stage, 6 + stage] -= g_lead + s * (c + c_node - c_gate)
+        m[6 + stage, stage] += g_lead
+        m[6 + stage, 3 + stage] += s * c
+    for stage in range(3):
+        m[3 + stage, 3 + stage] = 1
+        m[3 + stage, stage] = channel.ota.gain(s)
+    return m, b
+
+
+def test_no_lead_leaves_the_node_equations_exactly():
+    ota = Ota(1e3, 100e6, 400e6, 6e-9, zero_hz=330e6)
+    plain = dataclasses.replace(butterworth_channel(R, C, 2.0, ota), c_node_1=1e-12, c_node_2=1.5e-12, c_node_3=2e-12)
+    split = dataclasses.replace(plain, c_gate_1=0.3e-12, c_gate_2=0.4e-12, c_gate_3=0.5e-12)
+    for f in (1e5, 10e6, 100e6):
+        s = 2j * math.pi * f
+        assert np.array_equal(split.system(s)[0], plain.system(s)[0])
+    freq = np.geomspace(1e5, 1e7, 20)
+    assert np.array_equal(split.noise_density(freq, 300.0), plain.noise_density(freq, 300.0))
+    contributions = split.noise_contributions(freq, 300.0)
+    assert all(np.all(contributions[f"r_lead_{stage}"] == 0) for stage in (1, 2, 3))
+
+
+def test_no_lead_leaves_the_model_figures_exactly():
+    loaded = nominal(ota_a0=1e3, ota_gbw_hz=110e6, ota_zero_hz=330e6)
+    split = dataclasses.replace(loaded, bank_gate_f=(0.3e-12,) * 64)
+    assert illtrim.search(split) == illtrim.search(loaded)
+    code = illtrim.search(loaded)[0]
+    assert illtrim.f3db(illtrim.channel(split, code)) == illtrim.f3db(illtrim.channel(loaded, code))
+    assert illtrim.noise_uvrms(split, code) == illtrim.noise_uvrms(loaded, code)
+
+
+def test_lead_matches_the_plates_as_their_own_node():
+    ota = Ota(900.0, 110e6, math.inf, 6e-9, zero_hz=330e6)
+    channel = dataclasses.replace(butterworth_channel(R, C, 2.0, ota), r_lead=R / 8, c_node_1=1.5e-12,
+                                  c_node_2=1.8e-12, c_node_3=2e-12, c_gate_1=0.3e-12, c_gate_2=0.35e-12,
+                                  c_gate_3=0.4e-12)
+    temperature = 300.0
+    contributions = channel.noise_contributions([1e6, 8e6, 30e6], temperature)
+    for index, f in enumerate((1e6, 8e6, 30e6)):
+        s = 2j * math.pi * f
+        m, b = explicit_system(channel, s)
+        assert -np.linalg.solve(m, b)[5] == pytest.approx(channel.response([f])[0], rel=1e-9)
+        # a lead pair's noise current runs from the summing node to the plates
+        output = -np.linalg.inv(m)[5]
+        for stage in range(3):
+            transfer = abs(output[6 + stage] - output[stage])
+            expected = transfer * math.sqrt(2 * 4 * BOLTZMANN * temperature / channel.r_lead)
+            assert contributions[f"r_lead_{stage + 1}"][index] == pytest.approx(expected, rel=1e-9)
+
+
+def test_lead_at_one_over_wu_leaves_a_pure_integrator():
+    # with A = wu/s and R_z C = 1/wu each integrator integrates exactly, on C + sum(G)/wu
+    wu = 2 * math.pi * 100e6
+    ota = Ota(1e9, 100e6, math.inf, 0)
+    lagging = butterworth_channel(R, C, 2.0, ota)
+    led = dataclasses.replace(lagging, r_lead=1 / (wu * C))
+    loads = [1 / (lagging.r_in + lagging.r_source) + 1 / lagging.r_feedback,
+             1 / lagging.r_2 + 1 / lagging.r_q + 1 / lagging.r_4, 1 / lagging.r_3]
+    ideal = dataclasses.replace(lagging, ota=IDEAL, c_1=C + loads[0] / wu, c_2=C + loads[1] / wu, c_3=C + loads[2] / wu)
+    freq = np.geomspace(1e5, 50e6, 30)
+    assert np.allclose(led.response(freq), ideal.response(freq), rtol=1e-5, atol=0)
+    assert not np.allclose(lagging.response(freq), ideal.response(freq), rtol=1e-2, atol=0)
+    # the lag raises the biquad's Q, and what the lead leaves is the shape of the unequal capacitances
+    assert shape_db(led) == pytest.approx(shape_db(ideal), abs=1e-4)
+    assert shape_db(lagging) > shape_db(led) + 0.5
+
+
+def test_replica_lead():
+    period = 1 / 27e6
+    slow = Ota(1e3, 110e6, math.inf, 0, zero_hz=330e6)
+    plain = replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12)
+    assert replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12, 1e-3, 0.3e-12) == pytest.approx(plain, rel=1e-7)
+    led = replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12, R / 8, 0.3e-12)
+    assert 0.99 * plain < led < plain
+    # an ideal ota holds the summing node, so the lead carries the window's charge untouched
+    ideal = 0.7 * period / (3 * R * C)
+    assert replica.ramp(0.7, period, 3 * R, C, IDEAL, 1.5e-12, R / 8, 0.3e-12) == pytest.approx(ideal, rel=1e-6)
+    with pytest.raises(ValueError):
+        replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12, R / 8, 0.0)
+
+
+def test_lead_split_of_a_known_node():
+    gate, bank_side, lead = 0.3e-12, 4.6e-12, 628.0
+
+    def reading(f):
+        return gate + bank_side / (1 + (2 * math.pi * f * lead * bank_side) ** 2)
+
+    assert lead_split(reading(1e6), reading(50e6), 1e6, 50e6, lead) == pytest.approx((gate, bank_side), rel=1e-9)
+    with pytest.raises(ValueError):
+        lead_split(reading(1e6), reading(1e6) + 1e-15, 1e6, 50e6, lead)
+    with pytest.raises(ValueError):
+        lead_split(reading(1e6), reading(50e6), 1e6, 50e6, 0.0)
+
+
+# response shape
+
+def test_shape_of_a_butterworth_is_zero():
+    assert shape_db(butterworth_channel(R, C, 2.0, IDEAL)) < 1e-6
+    assert np.all(np.abs(butterworth_db([1e5, 1e6], 10e6)) < 1e-5)
+    assert butterworth_db([10e6], 10e6)[0] == pytest.approx(-10 * math.log10(2), abs=1e-9)
+
+
+def test_shape_of_a_known_q_error():
+    # r_q of 1.1 R gives the biquad Q = 1.1, so the channel is (1 + s)(1 + s/1.1 + s^2) in s = s RC
+    channel = dataclasses.replace(butterworth_channel(R, C, 2.0, IDEAL), r_q=1.1 * R)
+    expected = known_q_shape(1.1)
+    assert shape_db(channel) == pytest.approx(expected, abs=2e-3)
+    assert 0.3 < expected < 1.0
+
+
+def known_q_shape(q):
+    from scipy.optimize import brentq
+
+    def magnitude(x):
+        s = 1j * x
+        return abs(1 / ((1 + s) * (1 + s / q + s * s)))
+
+    reference = 2 * math.pi * 100e3 * R * C
+    cutoff = brentq(lambda x: magnitude(x) - magnitude(reference) / math.sqrt(2), 0.5, 2.0, xtol=1e-14)
+    corner = (cutoff ** 6 - 2 * reference ** 6) ** (1 / 6)
+    x = np.geomspace(2 * math.pi * 0.1e6 * R * C, cutoff, 20001)
+    ideal = np.sqrt((1 + (reference / corner) ** 6) / (1 + (x / corner) ** 6))
+    departure = 20 * np.log10(np.array([magnitude(point) for point in x]) / magnitude(reference) / ideal)
+    return float(np.max(np.abs(departure)))
+
+
+# budget
+
+def test_budget_lines_and_their_sum():
+    parameters = nominal(ota_a0=1e3, ota_gbw_hz=110e6, ota_zero_hz=330e6, r_switch=40.0)
+    code = illtrim.search(parameters)[0]
+    lines = illtrim.budget(parameters, code, draws=400)
+    assert list(lines) == ["code step", "random, 3 sigma", "systematic, replica against filter",
+                           "window, divider, reference, charge injection", "sum"]
+    assert lines["sum"].low == pytest.approx(sum(line.low for name, line in lines.items() if name != "sum"))
+    assert lines["sum"].high == pytest.approx(sum(line.high for name, line in lines.items() if name != "sum"))
+    # the draws come from a fixed seed
+    again = illtrim.budget(parameters, code, draws=400)
+    for name, line in lines.items():
+        assert (again[name].low, again[name].high) == (line.low, line.high)
+        assert all(np.array_equal(again[name].parts[part], value) for part, value in line.parts.items())
+
+
+def test_budget_code_step_spans_the_decision_to_one_step_above():
+    parameters = nominal()
+    line = illtrim.budget(parameters, 42, draws=100)["code step"]
+    decision = illtrim.decision_hz(calibration.THRESHOLD_RATIO)
+    assert line.low == pytest.approx((decision / illtrim.TARGET_HZ - 1) * 100)
+    # 91 units over 90 above the code that the ideal search finds
+    assert line.high - line.low == pytest.approx(decision / illtrim.TARGET_HZ * (91 / 90 - 1) * 100)
+    assert line.low < line.parts["ideal search's code 42"] <= line.high
+
+
+def test_budget_random_line_holds_its_draws():
+    parameters = nominal(comparator_offset_v=1e-3, ota_offset_sigma_v=0.7e-3)
+    line = illtrim.budget(parameters, 42)["random, 3 sigma"]
+    k = calibration.THRESHOLD_RATIO
+    comparator = line.parts["comparator offset after auto-zero"]
+    assert np.mean(comparator) == pytest.approx(1e-3 / (k * 0.7) * 100, abs=0.012)
+    assert np.std(comparator) == pytest.approx(illtrim.COMPARATOR_OFFSET_SIGMA_V / (k * 0.7) * 100, rel=0.06)
+    assert np.std(line.parts["replica OTA offset"]) == pytest.approx(0.1, rel=0.06)
+    total = sum(line.parts.values())
+    assert line.low == pytest.approx(np.mean(total) - 3 * np.std(total))
+    assert line.high == pytest.approx(np.mean(total) + 3 * np.std(total))
+
+
+def test_budget_systematic_line_after_calibration():
+    parameters = nominal(ota_a0=1e3, ota_gbw_hz=110e6, ota_zero_hz=330e6, r_switch=40.0)
+    code = illtrim.search(parameters)[0]
+    parts = illtrim.budget(parameters, code, draws=100)["systematic, replica against filter"].parts
+    assert parts["steering switch resistance"] == pytest.approx(40 / 15e3 * 100)
+    assert 1 + parts["OTA gain and GBW after calibration"] / 100 == pytest.approx(
+        (1 + parts["replica OTA gain and GBW"] / 100) * (1 + parts["filter OTAs and lead"] / 100))
+    assert parts["replica OTA gain and GBW"] > 0 > parts["filter OTAs and lead"]
+    # a lead sized for the OTA unmasks the summing nodes' load, so the filter falls further
+    led = dataclasses.replace(parameters, r_lead=1 / (2 * math.pi * 110e6 * parameters.bank(code)),
+                              bank_gate_f=(0.3e-12,) * 64)
+    assert (illtrim.budget(led, code, draws=100)["systematic, replica against filter"].parts["filter OTAs and lead"]
+            < parts["filter OTAs and lead"] - 3)
+
+
+def test_budget_divider_from_the_threshold_ratio():
+    parameters = nominal()
+    divider = illtrim.budget(parameters, 42)["window, divider, reference, charge injection"].parts["divider"]
+    k = calibration.THRESHOLD_RATIO
+    unit = 2 * parameters.r_unit_sigma / parameters.r_unit
+    assert np.std(divider) == pytest.approx((1 - k) * unit * math.sqrt(1 / 27 + 1 / 8) * 100, rel=0.06)
+
+
+def test_parameter_file_round_trip_with_a_lead(tmp_path):
+    path = tmp_path / "parameters.json"
+    led = nominal(r_lead=625.0, r_lead_sigma=0.5, bank_gate_f=(0.3e-12,) * 64)
+    save(led, path)
+    assert load(path) == led
