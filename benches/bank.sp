@@ -87,10 +87,9 @@ while code < 64
     let level = floor(code/2^$bit) - 2*floor(code/2^($bit + 1))
     alter vl$bit dc = $&level
   end
-  * 1 MHz, and 20 MHz where a lead in series with the bank takes a share of the summing node's
-  * capacitance that sets the bank side's part
-  * ngspice gives a single point for lin 2
-  ac lin 3 1e6 20e6
+  * 1 MHz, and 100 MHz where a lead in series with the bank hides most of the bank side from the
+  * summing node, so the fall between the two sets the split. ngspice gives a single point for lin 2.
+  ac lin 3 1e6 100e6
   let omega = 2*pi*real(frequency)
   let last = length(omega) - 1
   let isp = imag(i(vsp))

@@ -23,7 +23,6 @@ from model.parameters import ParameterError, Parameters, load, save  # noqa: E40
 MISMATCH_COPIES = 200
 CODES = 64
 NOISE_FREQUENCIES = (100e3, 1e6)
-NODE_FREQUENCIES = (1e6, 20e6)
 OFFSET_SEEDS = range(1, 11)
 
 
@@ -186,6 +185,18 @@ echo "bias_current $&current"
     return float(found[0])
 
 
+def node_frequencies():
+    """The two frequencies of the bank deck's sweep, lowest and highest."""
+    text = (ROOT / "benches" / "bank.sp").read_text()
+    found = re.findall(r"^\s*ac\s+lin\s+\d+\s+(\S+)\s+(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"benches/bank.sp: expected one linear ac sweep, found {len(found)}")
+    try:
+        return tuple(float(value) for value in found[0])
+    except ValueError as error:
+        raise BenchError(f"benches/bank.sp: ac sweep reads {found[0]}") from error
+
+
 def bank(decks, work, r_lead):
     """Feedback capacitance of the drawn sump/outn bank, the sump node's own capacitance and its part on
     the OTA's side of the lead at every code, from the bank testbench's own deck, so that the model
@@ -197,15 +208,16 @@ def bank(decks, work, r_lead):
     run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
     banks = read_bank(work / "bank.txt", CODES)
     feedback, node = banks["sump_outn"], banks["sump_node"]
+    frequencies = node_frequencies()
     if not r_lead:
         return [float(value) for value in feedback], [float(value) for value in node], [0.0] * CODES
     banks_f, nodes_f, gates_f = [], [], []
     for code in range(CODES):
         try:
-            gate, bank_side = lead_split(node[code], banks["sump_node_hf"][code], *NODE_FREQUENCIES, r_lead)
+            gate, bank_side = lead_split(node[code], banks["sump_node_hf"][code], *frequencies, r_lead)
         except ValueError as error:
             raise BenchError(f"code {code}: {error}") from error
-        lag = 1 + (2 * math.pi * NODE_FREQUENCIES[0] * r_lead * bank_side) ** 2
+        lag = 1 + (2 * math.pi * frequencies[0] * r_lead * bank_side) ** 2
         banks_f.append(float(feedback[code] * lag))
         nodes_f.append(float(gate + bank_side))
         gates_f.append(float(gate))
@@ -343,7 +355,8 @@ def main():
         print("no lead between the summing node and the bank in cells/integrator_iq.sp")
     banks = read_bank(work / "bank.txt", CODES)
     fall = banks["sump_node"] - banks["sump_node_hf"]
-    print(f"summing node's fall from {NODE_FREQUENCIES[0] / 1e6:g} to {NODE_FREQUENCIES[1] / 1e6:g} MHz: "
+    low, high = node_frequencies()
+    print(f"summing node's fall from {low / 1e6:g} to {high / 1e6:g} MHz: "
           f"{fall.min() * 1e15:.1f} to {fall.max() * 1e15:.1f} fF")
     for code in (7, 15, 31, 47):
         step = (values["bank_f"][code + 1] - values["bank_f"][code]) / values["c_unit"]

@@ -53,8 +53,9 @@ class Parameters:
         return self.bank_f[code]
 
     def node(self, code):
-        """The summing node's own capacitance at a code, the diagonal term of the node equations:
-        its bank, its coupling to the other output, its plates and wiring to ground and the OTA's input."""
+        """The summing node's own capacitance at a code and at zero frequency, the diagonal term of the
+        node equations: its bank, its coupling to the other output, its plates and wiring to ground and
+        the OTA's input."""
         if not 0 <= code < CODES:
             raise ValueError(f"code {code} outside 0 to {CODES - 1}")
         return self.bank_node_f[code]
