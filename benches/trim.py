@@ -10,7 +10,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, bit_trials, f3db, gain_db, image_rejection_db, input_noise_uvrms, read_table, value_at
+from measure import (MeasureError, bit_trials, f3db, gain_db, image_rejection_db, input_noise_uvrms, read_table,
+                     shape_db, value_at)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 IMAGE_FREQUENCY = 1.75e6
@@ -315,6 +316,7 @@ def main():
         gains[channel] = 10 ** (gain_db(freq, h, 100e3) / 20)
         print(f"f3db_mhz = {f3db(freq, h) / 1e6:.6g}")
         print(f"gain_db = {gain_db(freq, h, 100e3):.6g}")
+        print(f"shape_db = {shape_db(freq, h):.6g}")
     if mismatch:
         pair = [[value_at(freq, h, IMAGE_FREQUENCY) for h in row] for row in ((h_ii, h_iq), (h_qi, h_qq))]
         print(f"irr_db = {image_rejection_db(pair):.6g}")

@@ -6,10 +6,10 @@ xota vdd vss ibias sump sumn drivep driven cmc kick ota
 xcmfb vdd vss ibias outp outn vcm cmc kick cmfb
 
 * phase lead in series with each bank
-* eight unit widths at the unit's length, so the contacts scale with the body and the lead stays
-* r/8 over process and temperature; it cancels the lag of an ota at 8 to 14 times the cutoff
-xrleadp sump banksump vss rppd w=16u l=38.4u b=0 ; r/8, sized on the python model at tt
-xrleadn sumn banksumn vss rppd w=16u l=38.4u b=0
+* 6.75 unit widths at the unit's length, so the contacts scale with the body and the lead stays
+* r/6.75 over process and temperature; it cancels the lag of an ota at 8 to 14 times the cutoff
+xrleadp sump banksump vss rppd w=13.5u l=38.4u b=0 ; r/6.75, splits the shape error between slow_cold and fast_hot
+xrleadn sumn banksumn vss rppd w=13.5u l=38.4u b=0
 
 * feedback banks
 xbankp banksump outn b0 b1 b2 b3 b4 b5 vdd vss bank

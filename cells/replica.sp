@@ -38,12 +38,12 @@ xrdn1 vcm rdn1 vss rppd w=2u l=38.4u b=0
 xrdn2 rdn1 rdn2 vss rppd w=2u l=38.4u b=0
 xrdn3 rdn2 dsumn vss rppd w=2u l=38.4u b=0
 
-* threshold divider, k = 27/35 from 4 + 27 + 4 quarter-length units
-* The decision then sits half a code step under 10 MHz, and thp and thn keep a 4.4 kohm source for the auto-zero.
+* threshold divider, k = 44/48 from 2 + 44 + 2 quarter-length units
+* The filter's integrators carry sum(G)/wu on each summing node, which the replica's does not see, so
+* the decision sits 18 % above the ideal ramp of 10 MHz and lands near 9.93 MHz on the filter.
+* thp and thn keep a 2.4 kohm source for the auto-zero.
 xtp1 refp tp1 vss rppd w=2u l=9.6u b=0 ; quarter of the filter unit
-xtp2 tp1 tp2 vss rppd w=2u l=9.6u b=0
-xtp3 tp2 tp3 vss rppd w=2u l=9.6u b=0
-xtp4 tp3 thp vss rppd w=2u l=9.6u b=0
+xtp2 tp1 thp vss rppd w=2u l=9.6u b=0
 xtm1 thp tm1 vss rppd w=2u l=9.6u b=0
 xtm2 tm1 tm2 vss rppd w=2u l=9.6u b=0
 xtm3 tm2 tm3 vss rppd w=2u l=9.6u b=0
@@ -70,11 +70,26 @@ xtm23 tm22 tm23 vss rppd w=2u l=9.6u b=0
 xtm24 tm23 tm24 vss rppd w=2u l=9.6u b=0
 xtm25 tm24 tm25 vss rppd w=2u l=9.6u b=0
 xtm26 tm25 tm26 vss rppd w=2u l=9.6u b=0
-xtm27 tm26 thn vss rppd w=2u l=9.6u b=0
+xtm27 tm26 tm27 vss rppd w=2u l=9.6u b=0
+xtm28 tm27 tm28 vss rppd w=2u l=9.6u b=0
+xtm29 tm28 tm29 vss rppd w=2u l=9.6u b=0
+xtm30 tm29 tm30 vss rppd w=2u l=9.6u b=0
+xtm31 tm30 tm31 vss rppd w=2u l=9.6u b=0
+xtm32 tm31 tm32 vss rppd w=2u l=9.6u b=0
+xtm33 tm32 tm33 vss rppd w=2u l=9.6u b=0
+xtm34 tm33 tm34 vss rppd w=2u l=9.6u b=0
+xtm35 tm34 tm35 vss rppd w=2u l=9.6u b=0
+xtm36 tm35 tm36 vss rppd w=2u l=9.6u b=0
+xtm37 tm36 tm37 vss rppd w=2u l=9.6u b=0
+xtm38 tm37 tm38 vss rppd w=2u l=9.6u b=0
+xtm39 tm38 tm39 vss rppd w=2u l=9.6u b=0
+xtm40 tm39 tm40 vss rppd w=2u l=9.6u b=0
+xtm41 tm40 tm41 vss rppd w=2u l=9.6u b=0
+xtm42 tm41 tm42 vss rppd w=2u l=9.6u b=0
+xtm43 tm42 tm43 vss rppd w=2u l=9.6u b=0
+xtm44 tm43 thn vss rppd w=2u l=9.6u b=0
 xtn1 thn tn1 vss rppd w=2u l=9.6u b=0
-xtn2 tn1 tn2 vss rppd w=2u l=9.6u b=0
-xtn3 tn2 tn3 vss rppd w=2u l=9.6u b=0
-xtn4 tn3 refn vss rppd w=2u l=9.6u b=0
+xtn2 tn1 refn vss rppd w=2u l=9.6u b=0
 
 * estimated wiring
 cwsp sump vss 20f

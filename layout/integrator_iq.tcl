@@ -43,9 +43,9 @@ if {[catch {
     set ota_nulling {w 1 l 4.2 segments 1}
     set ota_miller {w 34.6 l 34.6}
 
-    # phase lead in series with each bank: eight unit widths at the unit's length, so R/8;
+    # phase lead in series with each bank: 6.75 unit widths at the unit's length, so R/6.75;
     # the width is the parameter to tune
-    set lead {w 16 l 38.4 segments 1}
+    set lead {w 13.5 l 38.4 segments 1}
 
     # cmfb sizes
     set cmfb_n {

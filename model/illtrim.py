@@ -3,7 +3,6 @@
 import dataclasses
 import math
 from dataclasses import dataclass
-from fractions import Fraction
 
 import numpy as np
 
@@ -155,11 +154,10 @@ def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
          "OTA gain and GBW after calibration": (replica_shift * filter_shift - 1) * 100,
          "steering switch resistance": (switch_shift - 1) * 100})
 
-    # the divider is k's denominator in equal units, k's numerator of them between thp and thn
-    ratio = Fraction(k).limit_denominator(1000)
     unit_sigma = DIVIDER_UNIT_AREA_RATIO ** -0.5 * r_sigma
-    middle = rng.normal(0, unit_sigma / math.sqrt(ratio.numerator), draws)
-    ends = rng.normal(0, unit_sigma / math.sqrt(ratio.denominator - ratio.numerator), draws)
+    outer, inner, _ = calibration.DIVIDER_UNITS
+    middle = rng.normal(0, unit_sigma / math.sqrt(inner), draws)
+    ends = rng.normal(0, unit_sigma / math.sqrt(sum(calibration.DIVIDER_UNITS) - inner), draws)
     divider = {"divider": (1 - k) * (middle - ends) * 100}
     lines["window, divider, reference, charge injection"] = _random_line(divider)
 

@@ -28,10 +28,10 @@ def nominal(**changes):
 
 
 def test_known_rc_gives_known_code():
-    # 5 kohm and 90 units of 35.4 fF put the ramp 0.4 % above k * V_ref, 91 units 0.7 % below
-    assert calibration.found_code(5e3, 35.4e-15) == 57
-    assert illtrim.search(nominal(), ota=IDEAL)[0] == 57
-    assert illtrim.search(nominal(r_unit=5e3 * 91 / 90 * 1.001), ota=IDEAL)[0] == 56
+    # 5 kohm and 76 units of 35.4 fF put the ramp 0.12 % above k * V_ref, 77 units 1.2 % below
+    assert calibration.found_code(5e3, 35.4e-15) == 43
+    assert illtrim.search(nominal(), ota=IDEAL)[0] == 43
+    assert illtrim.search(nominal(r_unit=5e3 * 77 / 76 * 1.001), ota=IDEAL)[0] == 42
     assert calibration.found_code(1.5e4, 35.4e-15) == 0
     assert calibration.found_code(2.5e3, 35.4e-15) == 63
 
@@ -224,7 +224,7 @@ def test_command_reports_and_fails_on_a_garbled_file(tmp_path, capsys):
     save(nominal(), path)
     assert main([str(path)]) == 0
     printed = capsys.readouterr().out
-    assert "model_code = 57" in printed
+    assert "model_code = 43" in printed
     path.write_text("{\"corner\": \"tt\"}")
     assert main([str(path)]) == 1
 
@@ -393,12 +393,12 @@ def test_budget_lines_and_their_sum():
 
 def test_budget_code_step_spans_the_decision_to_one_step_above():
     parameters = nominal()
-    ideal = 90 - calibration.FIXED_UNITS
+    ideal = 76 - calibration.FIXED_UNITS
     line = illtrim.budget(parameters, ideal, draws=100)["code step"]
     decision = illtrim.decision_hz(calibration.THRESHOLD_RATIO)
     assert line.low == pytest.approx((decision / illtrim.TARGET_HZ - 1) * 100)
-    # 91 units over 90 above the code that the ideal search finds
-    assert line.high - line.low == pytest.approx(decision / illtrim.TARGET_HZ * (91 / 90 - 1) * 100)
+    # 77 units over 76 above the code that the ideal search finds
+    assert line.high - line.low == pytest.approx(decision / illtrim.TARGET_HZ * (77 / 76 - 1) * 100)
     assert line.low < line.parts[f"ideal search's code {ideal}"] <= line.high
 
 
@@ -435,7 +435,7 @@ def test_budget_divider_from_the_threshold_ratio():
     divider = illtrim.budget(parameters, 42)["window, divider, reference, charge injection"].parts["divider"]
     k = calibration.THRESHOLD_RATIO
     unit = 2 * parameters.r_unit_sigma / parameters.r_unit
-    assert np.std(divider) == pytest.approx((1 - k) * unit * math.sqrt(1 / 27 + 1 / 8) * 100, rel=0.06)
+    assert np.std(divider) == pytest.approx((1 - k) * unit * math.sqrt(1 / 44 + 1 / 4) * 100, rel=0.06)
 
 
 def test_parameter_file_round_trip_with_a_lead(tmp_path):

@@ -19,7 +19,7 @@ xbankn platesn outp b0 b1 b2 b3 b4 b5 vdd vss bank
 
 
 def test_drawn_cell_lead_geometry():
-    assert lead_size((ROOT / "cells" / "integrator_iq.sp").read_text()) == "w=16u l=38.4u"
+    assert lead_size((ROOT / "cells" / "integrator_iq.sp").read_text()) == "w=13.5u l=38.4u"
 
 
 def test_lead_geometry_read_from_the_cell():
