@@ -15,7 +15,9 @@ Features
 * Two matched channels, whose integrators share drawn cores with interleaved capacitor units.
 * Fully differential active-RC circuits with two-stage Miller OTAs, for linearity ahead of the
   ADC.
-* A 6-bit binary capacitor bank in every integrator, spanning ±35% around the nominal value.
+* A 6-bit binary capacitor bank in every integrator, from 33 to 96 units of 35.4 fF.
+* A phase-lead resistor in series with every bank, so the response stays within 0.3 dB of the
+  ideal Butterworth although the OTAs reach only 8 to 14 times the cutoff.
 * Cutoff calibrated once after reset against the clock period, with done and the code brought
   out.
 * sg13_lv devices only, rppd resistors and cap_cmim capacitors.
@@ -30,7 +32,7 @@ Block diagram
                     integrator_iq    integrator_iq   integrator_iq
                          ▲ code[5:0] through sg13g2_buf_4 ────────┘
     refp/refn ──► [replica: integrator_iq, 3R, steering] ──► ramp ─┐
-    refp/refn ──► [rppd divider, k = 27/35] ────────────► thresh ─►[comparator]──► cmp
+    refp/refn ──► [rppd divider, k = 44/48] ────────────► thresh ─►[comparator]──► cmp
     clk, rst_n ──► [illtrim_cal (SystemVerilog)] ◄── cmp ; ──► phases, code_rep, code, done
     [bias: constant-gm + start-up] ──► 10 uA to every integrator half and the comparator
 
@@ -150,18 +152,20 @@ The Python model in model/ predicts the calibrated cutoff from block figures tha
 over 200 copies, the cap_cmim unit, the drawn bank's feedback capacitance and the summing
 node's own capacitance at each of the 64 codes, the replica's steering switch, the OTA's gain
 in the ota testbench's own fixture (A0, unity-gain frequency and a second pole or a zero from
-the phase at 10 MHz) with its input noise, the comparator's offset and the bias cell's output
-current. It runs the search on the replica's
+the phase at 10 MHz) with its input noise, the lead resistor, the comparator's offset and the
+bias cell's output current. It runs the search on the replica's
 state equations over the bit's clock phases, takes the -3 dB point from the filter's node
-equations with a two-pole OTA in each integrator, and compares it with a transistor
-calibration and AC run in the same testbench (cutoff_error_pct). It also gives the error budget line by line, the input-referred noise from
-every resistor and OTA, and image rejection over 10,000 draws of R and C mismatch.
+equations with a two-pole OTA and the lead in each integrator, and compares it with a
+transistor calibration and AC run in the same testbench (cutoff_error_pct). It also gives the
+error budget line by line, each line as 100 ln of a cutoff ratio so that the decision's offset
+and the filter's shift add, the input-referred noise from every resistor and OTA, and image
+rejection over 10,000 draws of R and C mismatch.
 
 The OTA and the bank are measured at the bias cell's current of the corner, which runs from
 6.8 uA at slow_cold to 15.6 uA at fast_hot. The summing node's capacitance is measured with the
-OTA open loop at AC, as it runs in the filter, and it adds 1.0 to 2.3 pF to each bank's own
-diagonal term. The model leaves out the OTA's output resistance and the coupling between the
-channels, which leaves its cutoff 0.2 to 1.5 % above the transistors' (model_agreement row).
+OTA open loop at AC, as it runs in the filter, at 1 MHz and at 100 MHz, which splits it between
+the OTA side and the bank side of the lead. The model leaves out the OTA's output resistance and the coupling between the
+channels, which leaves its cutoff within 0.2 to 0.9 % of the transistors' (model_agreement row).
 
 Calibration
 -----------
@@ -171,9 +175,16 @@ dummy. Its 3R input resistors stay on refp and refn at all times. PMOS switches 
 nodes steer their current forward, crossed or into vcm, so the reference load never changes.
 After one clock period the replica's differential ramp is V_ref·T/(3R·C(code)). The comparator
 compares it with a threshold taken from the same reference through an rppd divider
-(k = 27/35), so the decision depends only on RC against the clock period. A ramp above the
+(k = 44/48), so the decision depends only on RC against the clock period. A ramp above the
 threshold means that RC is short, and the bit under trial is kept. The search therefore ends
 on the largest code whose ramp still exceeds the threshold.
+
+The threshold lies 18 % above the ideal ramp of a 10 MHz RC. Each filter integrator's OTA
+puts vout·s/ωu on its summing node, and every resistor there draws current from it, which adds
+about ΣG/ωu of capacitance to the bank. The replica, whose summing node carries only its 3R,
+sees little of it, so the decision is set where the filter measures 10 MHz on the extracted
+core. What is left over the corners is the spread of ωu after calibration, from 9.81 MHz at
+fast_hot to 10.09 MHz at slow_cold (trim testbench).
 
 Each bit takes seven clock cycles, and the logic's outputs follow the phases below.
 
@@ -349,15 +360,23 @@ filter whose nodes all begin at 0 V, and the replica in reset, where the OTA is 
 Bank and bias
 ~~~~~~~~~~~~~
 
-Each bank holds 48 fixed cap_cmim units of 35.4 fF and 2^k units for bit k. A PMOS switch at
+Each bank holds 33 fixed cap_cmim units of 35.4 fF and 2^k units for bit k. A PMOS switch at
 the virtual-ground side connects each bit, and an off bit's free plate is tied to the OTA
 output by a transmission gate, so it holds no charge and loads nothing. Because an off plate
 sits on the output and an on plate on the summing node, the drawn array keeps every plate's
 wiring away from the other plates and from the summing node, behind grounded tracks and
 trunks (layout description). The bits then add to within the bank rows' limits (DNL 0.5 LSB,
 INL 1 LSB, no falling step) at every corner, as the bank testbench measures on the extracted
-core. The bias is a beta
-multiplier with an rppd resistor and a start-up device. It gives ten separate 10 uA outputs,
+core.
+
+An rppd resistor of R/6.75 (13.5/38.4 um) sits between each OTA input and its bank, so the
+bank's admittance is sC/(1 + sR_zC). This lead cancels the phase lag of an OTA whose
+unity-gain frequency is only 8 to 14 times the cutoff. It is the unit's length at a wider
+width, so it follows R, and R_zC follows the calibrated RC. The response then stays within
+0.29 dB of the ideal third-order Butterworth with the same gain and -3 dB point at every
+corner (shape row, trim testbench).
+
+The bias is a beta multiplier with an rppd resistor and a start-up device. It gives ten separate 10 uA outputs,
 one for each integrator half of the filter and the replica, one for the comparator and a
 spare.
 

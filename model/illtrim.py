@@ -93,6 +93,10 @@ class BudgetLine:
     parts: dict
 
 
+def _percent(ratio):
+    return 100 * math.log(ratio)
+
+
 def _random_line(parts):
     total = sum(parts.values())
     mean, sigma = float(np.mean(total)), float(np.std(total))
@@ -102,8 +106,10 @@ def _random_line(parts):
 def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
     """Cutoff error lines in percent of the target, and their sum.
 
-    The code step line holds the decision's place: the ideal search ends between the decision and
-    one step above it. Each other line is the shift that its effects alone give at the code found.
+    Every figure is 100 ln of a cutoff ratio, so the decision's 18 % and the filter's -16 % add
+    up to the cutoff that the model calibrates to. The code step line holds the decision's place:
+    the ideal search ends between the decision and one step above it. Each other line is the shift
+    that its effects alone give at the code found.
     """
     k = calibration.THRESHOLD_RATIO
     rng = np.random.default_rng(seed)
@@ -115,9 +121,9 @@ def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
     above = min(ideal_code + 1, calibration.CODES - 1)
     step = parameters.bank(above) / parameters.bank(above - 1)
     ideal_cutoff = 1 / (2 * math.pi * parameters.r_unit * parameters.bank(ideal_code))
-    lines["code step"] = BudgetLine((decision / TARGET_HZ - 1) * 100, (decision * step / TARGET_HZ - 1) * 100,
-                                    {"decision": (decision / TARGET_HZ - 1) * 100,
-                                     f"ideal search's code {ideal_code}": (ideal_cutoff / TARGET_HZ - 1) * 100})
+    lines["code step"] = BudgetLine(_percent(decision / TARGET_HZ), _percent(decision * step / TARGET_HZ),
+                                    {"decision": _percent(decision / TARGET_HZ),
+                                     f"ideal search's code {ideal_code}": _percent(ideal_cutoff / TARGET_HZ)})
 
     # offsets: the comparator's adds to the threshold, the replica OTA's takes from the reference
     offset = parameters.comparator_offset_v + rng.normal(0, COMPARATOR_OFFSET_SIGMA_V, draws)
@@ -148,11 +154,11 @@ def budget(parameters, code, draws=BUDGET_DRAWS, seed=SEED):
     switch_shift = 1 + parameters.r_switch / resistance
     systematic = replica_shift * filter_shift * switch_shift
     lines["systematic, replica against filter"] = BudgetLine(
-        (systematic - 1) * 100, (systematic - 1) * 100,
-        {"replica OTA gain and GBW": (replica_shift - 1) * 100,
-         "filter OTAs and lead": (filter_shift - 1) * 100,
-         "OTA gain and GBW after calibration": (replica_shift * filter_shift - 1) * 100,
-         "steering switch resistance": (switch_shift - 1) * 100})
+        _percent(systematic), _percent(systematic),
+        {"replica OTA gain and GBW": _percent(replica_shift),
+         "filter OTAs and lead": _percent(filter_shift),
+         "OTA gain and GBW after calibration": _percent(replica_shift * filter_shift),
+         "steering switch resistance": _percent(switch_shift)})
 
     unit_sigma = DIVIDER_UNIT_AREA_RATIO ** -0.5 * r_sigma
     outer, inner, _ = calibration.DIVIDER_UNITS

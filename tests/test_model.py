@@ -396,9 +396,9 @@ def test_budget_code_step_spans_the_decision_to_one_step_above():
     ideal = 76 - calibration.FIXED_UNITS
     line = illtrim.budget(parameters, ideal, draws=100)["code step"]
     decision = illtrim.decision_hz(calibration.THRESHOLD_RATIO)
-    assert line.low == pytest.approx((decision / illtrim.TARGET_HZ - 1) * 100)
+    assert line.low == pytest.approx(100 * math.log(decision / illtrim.TARGET_HZ))
     # 77 units over 76 above the code that the ideal search finds
-    assert line.high - line.low == pytest.approx(decision / illtrim.TARGET_HZ * (77 / 76 - 1) * 100)
+    assert line.high - line.low == pytest.approx(100 * math.log(77 / 76))
     assert line.low < line.parts[f"ideal search's code {ideal}"] <= line.high
 
 
@@ -419,9 +419,9 @@ def test_budget_systematic_line_after_calibration():
     parameters = nominal(ota_a0=1e3, ota_gbw_hz=110e6, ota_zero_hz=330e6, r_switch=40.0)
     code = illtrim.search(parameters)[0]
     parts = illtrim.budget(parameters, code, draws=100)["systematic, replica against filter"].parts
-    assert parts["steering switch resistance"] == pytest.approx(40 / 15e3 * 100)
-    assert 1 + parts["OTA gain and GBW after calibration"] / 100 == pytest.approx(
-        (1 + parts["replica OTA gain and GBW"] / 100) * (1 + parts["filter OTAs and lead"] / 100))
+    assert parts["steering switch resistance"] == pytest.approx(100 * math.log(1 + 40 / 15e3))
+    assert parts["OTA gain and GBW after calibration"] == pytest.approx(
+        parts["replica OTA gain and GBW"] + parts["filter OTAs and lead"])
     assert parts["replica OTA gain and GBW"] > 0 > parts["filter OTAs and lead"]
     # a lead sized for the OTA unmasks the summing nodes' load, so the filter falls further
     led = dataclasses.replace(parameters, r_lead=1 / (2 * math.pi * 110e6 * parameters.bank(code)),
