@@ -3,7 +3,7 @@ illtrim comparator offset at the ramp, by bisection over one calibration bit
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * delta is the ramp's excess over the threshold, differential
-.param fclk=27e6 period={1/fclk} vcm=0.65 vth={0.7*44/48} delta=0
+.param fclk=27e6 period={1/fclk} vcm=0.65 vth={0.7*40/42} delta=0
 .param rstart={vcm-(vth+delta)/4} rstop={vcm+(vth+delta)/4}
 
 vdd vdd 0 {vdd}

@@ -16,10 +16,17 @@ xrqp outn sump vss rppd w=2u l=38.4u b=0
 xrqn outp sumn vss rppd w=2u l=38.4u b=0
 .ends
 
-* tow-thomas b: r3 from tow-thomas a
+* tow-thomas b: r3 from tow-thomas a, and a pad across the summing nodes
+* The pad carries no signal, since both ends are virtual grounds, but it brings b's summing-node
+* load sum(G)/wu closer to tow-thomas a's, so a slow or fast ota moves the two integrators of the
+* biquad more alike and the q that they set moves less.
 .subckt biquad_b_network inp inn sump sumn vss
 xr3p inp sump vss rppd w=2u l=38.4u b=0
 xr3n inn sumn vss rppd w=2u l=38.4u b=0
+xrpadp1 sump padp vss rppd w=2u l=38.4u b=0 ; 2r to the common mode a side
+xrpadp2 padp padmid vss rppd w=2u l=38.4u b=0
+xrpadn2 padmid padn vss rppd w=2u l=38.4u b=0
+xrpadn1 padn sumn vss rppd w=2u l=38.4u b=0
 .ends
 
 * tow-thomas b back to a, crossed so the biquad loop is negative

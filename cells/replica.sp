@@ -38,58 +38,23 @@ xrdn1 vcm rdn1 vss rppd w=2u l=38.4u b=0
 xrdn2 rdn1 rdn2 vss rppd w=2u l=38.4u b=0
 xrdn3 rdn2 dsumn vss rppd w=2u l=38.4u b=0
 
-* threshold divider, k = 44/48 from 2 + 44 + 2 quarter-length units
+* threshold divider, k = 40/42 from a quarter-length unit, 10 filter units and a quarter-length unit
 * The filter's integrators carry sum(G)/wu on each summing node, which the replica's does not see, so
-* the decision sits 18 % above the ideal ramp of 10 MHz and lands near 9.93 MHz on the filter.
-* thp and thn keep a 2.4 kohm source for the auto-zero.
-xtp1 refp tp1 vss rppd w=2u l=9.6u b=0 ; quarter of the filter unit
-xtp2 tp1 thp vss rppd w=2u l=9.6u b=0
-xtm1 thp tm1 vss rppd w=2u l=9.6u b=0
-xtm2 tm1 tm2 vss rppd w=2u l=9.6u b=0
-xtm3 tm2 tm3 vss rppd w=2u l=9.6u b=0
-xtm4 tm3 tm4 vss rppd w=2u l=9.6u b=0
-xtm5 tm4 tm5 vss rppd w=2u l=9.6u b=0
-xtm6 tm5 tm6 vss rppd w=2u l=9.6u b=0
-xtm7 tm6 tm7 vss rppd w=2u l=9.6u b=0
-xtm8 tm7 tm8 vss rppd w=2u l=9.6u b=0
-xtm9 tm8 tm9 vss rppd w=2u l=9.6u b=0
-xtm10 tm9 tm10 vss rppd w=2u l=9.6u b=0
-xtm11 tm10 tm11 vss rppd w=2u l=9.6u b=0
-xtm12 tm11 tm12 vss rppd w=2u l=9.6u b=0
-xtm13 tm12 tm13 vss rppd w=2u l=9.6u b=0
-xtm14 tm13 tm14 vss rppd w=2u l=9.6u b=0
-xtm15 tm14 tm15 vss rppd w=2u l=9.6u b=0
-xtm16 tm15 tm16 vss rppd w=2u l=9.6u b=0
-xtm17 tm16 tm17 vss rppd w=2u l=9.6u b=0
-xtm18 tm17 tm18 vss rppd w=2u l=9.6u b=0
-xtm19 tm18 tm19 vss rppd w=2u l=9.6u b=0
-xtm20 tm19 tm20 vss rppd w=2u l=9.6u b=0
-xtm21 tm20 tm21 vss rppd w=2u l=9.6u b=0
-xtm22 tm21 tm22 vss rppd w=2u l=9.6u b=0
-xtm23 tm22 tm23 vss rppd w=2u l=9.6u b=0
-xtm24 tm23 tm24 vss rppd w=2u l=9.6u b=0
-xtm25 tm24 tm25 vss rppd w=2u l=9.6u b=0
-xtm26 tm25 tm26 vss rppd w=2u l=9.6u b=0
-xtm27 tm26 tm27 vss rppd w=2u l=9.6u b=0
-xtm28 tm27 tm28 vss rppd w=2u l=9.6u b=0
-xtm29 tm28 tm29 vss rppd w=2u l=9.6u b=0
-xtm30 tm29 tm30 vss rppd w=2u l=9.6u b=0
-xtm31 tm30 tm31 vss rppd w=2u l=9.6u b=0
-xtm32 tm31 tm32 vss rppd w=2u l=9.6u b=0
-xtm33 tm32 tm33 vss rppd w=2u l=9.6u b=0
-xtm34 tm33 tm34 vss rppd w=2u l=9.6u b=0
-xtm35 tm34 tm35 vss rppd w=2u l=9.6u b=0
-xtm36 tm35 tm36 vss rppd w=2u l=9.6u b=0
-xtm37 tm36 tm37 vss rppd w=2u l=9.6u b=0
-xtm38 tm37 tm38 vss rppd w=2u l=9.6u b=0
-xtm39 tm38 tm39 vss rppd w=2u l=9.6u b=0
-xtm40 tm39 tm40 vss rppd w=2u l=9.6u b=0
-xtm41 tm40 tm41 vss rppd w=2u l=9.6u b=0
-xtm42 tm41 tm42 vss rppd w=2u l=9.6u b=0
-xtm43 tm42 tm43 vss rppd w=2u l=9.6u b=0
-xtm44 tm43 thn vss rppd w=2u l=9.6u b=0
-xtn1 thn tn1 vss rppd w=2u l=9.6u b=0
-xtn2 tn1 refn vss rppd w=2u l=9.6u b=0
+* the decision sits 23 % above the ideal ramp of 10 MHz and lands near 9.95 MHz on the filter.
+* The quarter units at the ends set only 5 % of the ratio, so their other length costs no matching,
+* and thp and thn keep a 1.2 kohm source for the auto-zero.
+xtp1 refp thp vss rppd w=2u l=9.6u b=0 ; quarter of the filter unit
+xtm1 thp tm1 vss rppd w=2u l=38.4u b=0 ; filter unit
+xtm2 tm1 tm2 vss rppd w=2u l=38.4u b=0
+xtm3 tm2 tm3 vss rppd w=2u l=38.4u b=0
+xtm4 tm3 tm4 vss rppd w=2u l=38.4u b=0
+xtm5 tm4 tm5 vss rppd w=2u l=38.4u b=0
+xtm6 tm5 tm6 vss rppd w=2u l=38.4u b=0
+xtm7 tm6 tm7 vss rppd w=2u l=38.4u b=0
+xtm8 tm7 tm8 vss rppd w=2u l=38.4u b=0
+xtm9 tm8 tm9 vss rppd w=2u l=38.4u b=0
+xtm10 tm9 thn vss rppd w=2u l=38.4u b=0
+xtn1 thn refn vss rppd w=2u l=9.6u b=0
 
 * estimated wiring
 cwsp sump vss 20f

@@ -4,7 +4,7 @@ BITS = 6
 CODES = 1 << BITS
 FIXED_UNITS = 33
 # threshold divider in quarter-length units: refp side, between thp and thn, refn side
-DIVIDER_UNITS = (2, 44, 2)
+DIVIDER_UNITS = (1, 40, 1)
 THRESHOLD_RATIO = DIVIDER_UNITS[1] / sum(DIVIDER_UNITS)
 CLOCK_HZ = 27e6
 V_REF = 0.7

@@ -45,10 +45,12 @@ class Channel:
     c_gate_1: float = 0.0
     c_gate_2: float = 0.0
     c_gate_3: float = 0.0
+    r_pad: float = math.inf
 
     def resistors(self):
-        """Each resistor pair as (name, value, summing node, node at its far end)."""
-        return [
+        """Each resistor pair as (name, value, summing node, node at its far end). The pad on
+        Tow-Thomas B's summing node ends on the common mode, an AC ground."""
+        pairs = [
             ("r_in", self.r_in + self.r_source, 0, "in"),
             ("r_feedback", self.r_feedback, 0, ("u", 0)),
             ("r_2", self.r_2, 1, ("-u", 0)),
@@ -56,6 +58,9 @@ class Channel:
             ("r_4", self.r_4, 1, ("u", 2)),
             ("r_3", self.r_3, 2, ("-u", 1)),
         ]
+        if np.all(np.isfinite(self.r_pad)):
+            pairs.append(("r_pad", self.r_pad, 2, "vcm"))
+        return pairs
 
     def capacitors(self):
         return [self.c_1, self.c_2, self.c_3]
@@ -91,7 +96,7 @@ class Channel:
             m[..., node, node] -= g
             if far == "in":
                 b[..., node] -= g
-            else:
+            elif far != "vcm":
                 sign, stage = far
                 m[..., node, 3 + stage] += g if sign == "u" else -g
         # written as the terms without the lead less its share, so no lead gives the same matrix exactly

@@ -58,7 +58,8 @@ def channel(parameters, code, ota=None, lead=True):
     r = parameters.r_unit
     return Channel(r_in=parameters.r_in, r_feedback=parameters.r_feedback, r_2=r, r_q=r, r_3=r, r_4=r, c_1=c, c_2=c, c_3=c,
                    ota=parameters.ota if ota is None else ota, c_node_1=c_node, c_node_2=c_node, c_node_3=c_node,
-                   r_lead=parameters.r_lead if lead else 0.0, c_gate_1=c_gate, c_gate_2=c_gate, c_gate_3=c_gate)
+                   r_lead=parameters.r_lead if lead else 0.0, c_gate_1=c_gate, c_gate_2=c_gate, c_gate_3=c_gate,
+                   r_pad=2 * r)
 
 
 def calibrated_cutoff(parameters):
@@ -176,7 +177,7 @@ def _filter_draws(parameters, code, rng, draws, c_sigma):
     draw stands for all three stages, which overstates its small share."""
     base = channel(parameters, code)
     r_sigmas = {"r_feedback": parameters.r_feedback_sigma / parameters.r_feedback,
-                **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4")}}
+                **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4", "r_pad")}}
     if parameters.r_lead > 0:
         r_sigmas["r_lead"] = parameters.r_lead_sigma / parameters.r_lead
     drawn = dataclasses.replace(
@@ -217,7 +218,7 @@ def image_rejection(parameters, code, draws=IMAGE_DRAWS, seed=SEED, area=None):
     sigmas = {
         "r_in": parameters.r_in_sigma / parameters.r_in,
         "r_feedback": parameters.r_feedback_sigma / parameters.r_feedback,
-        **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4")},
+        **{name: parameters.r_unit_sigma / parameters.r_unit for name in ("r_2", "r_q", "r_3", "r_4", "r_pad")},
         **{name: parameters.c_unit_sigma / parameters.c_unit / math.sqrt(units) for name in ("c_1", "c_2", "c_3")},
     }
 

@@ -19,9 +19,9 @@ def real(word):
 
 # expected codes
 
-def test_nominal_rc_gives_code_43():
-    # 76.1 units of 35.4 fF meet k * V_ref, and 33 of them are the fixed part
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 43
+def test_nominal_rc_gives_code_40():
+    # 73.2 units of 35.4 fF meet k * V_ref, and 33 of them are the fixed part
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15) == 40
 
 
 def test_rc_beyond_the_bank_gives_the_end_codes():
@@ -30,8 +30,8 @@ def test_rc_beyond_the_bank_gives_the_end_codes():
 
 
 def test_offset_above_the_threshold_lowers_the_code():
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 40
-    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 45
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, 0.02) == 38
+    assert logic.expected_code(logic.MODEL, 5e3, 35.4e-15, -0.02) == 42
 
 
 def test_unknown_and_stuck_comparator_codes():
@@ -54,7 +54,7 @@ def test_vectors_hold_exact_reals_and_codes(tmp_path):
     path = tmp_path / "vectors.hex"
     logic.write_vectors(path, [Case(logic.MODEL, 5e3, 35.4e-15, -0.003, cut=73, before=(3.9e3, 35.4e-15, 0.0))])
     header, line = path.read_text().splitlines()
-    assert [real(word) for word in header.split()[:3]] == [0.7, 1 / 27e6, 44 / 48]
+    assert [real(word) for word in header.split()[:3]] == [0.7, 1 / 27e6, 40 / 42]
     assert int(header.split()[3], 16) == 33
     fields = line.split()
     assert [int(fields[0], 16), int(fields[1], 16)] == [logic.MODEL, 73]

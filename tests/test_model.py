@@ -28,10 +28,10 @@ def nominal(**changes):
 
 
 def test_known_rc_gives_known_code():
-    # 5 kohm and 76 units of 35.4 fF put the ramp 0.12 % above k * V_ref, 77 units 1.2 % below
-    assert calibration.found_code(5e3, 35.4e-15) == 43
-    assert illtrim.search(nominal(), ota=IDEAL)[0] == 43
-    assert illtrim.search(nominal(r_unit=5e3 * 77 / 76 * 1.001), ota=IDEAL)[0] == 42
+    # 5 kohm and 73 units of 35.4 fF put the ramp 0.32 % above k * V_ref, 74 units 1.0 % below
+    assert calibration.found_code(5e3, 35.4e-15) == 40
+    assert illtrim.search(nominal(), ota=IDEAL)[0] == 40
+    assert illtrim.search(nominal(r_unit=5e3 * 74 / 73 * 1.001), ota=IDEAL)[0] == 39
     assert calibration.found_code(1.5e4, 35.4e-15) == 0
     assert calibration.found_code(2.5e3, 35.4e-15) == 63
 
@@ -224,7 +224,7 @@ def test_command_reports_and_fails_on_a_garbled_file(tmp_path, capsys):
     save(nominal(), path)
     assert main([str(path)]) == 0
     printed = capsys.readouterr().out
-    assert "model_code = 43" in printed
+    assert "model_code = 40" in printed
     path.write_text("{\"corner\": \"tt\"}")
     assert main([str(path)]) == 1
 
@@ -393,12 +393,12 @@ def test_budget_lines_and_their_sum():
 
 def test_budget_code_step_spans_the_decision_to_one_step_above():
     parameters = nominal()
-    ideal = 76 - calibration.FIXED_UNITS
+    ideal = 73 - calibration.FIXED_UNITS
     line = illtrim.budget(parameters, ideal, draws=100)["code step"]
     decision = illtrim.decision_hz(calibration.THRESHOLD_RATIO)
     assert line.low == pytest.approx(100 * math.log(decision / illtrim.TARGET_HZ))
-    # 77 units over 76 above the code that the ideal search finds
-    assert line.high - line.low == pytest.approx(100 * math.log(77 / 76))
+    # 74 units over 73 above the code that the ideal search finds
+    assert line.high - line.low == pytest.approx(100 * math.log(74 / 73))
     assert line.low < line.parts[f"ideal search's code {ideal}"] <= line.high
 
 
@@ -435,7 +435,7 @@ def test_budget_divider_from_the_threshold_ratio():
     divider = illtrim.budget(parameters, 42)["window, divider, reference, charge injection"].parts["divider"]
     k = calibration.THRESHOLD_RATIO
     unit = 2 * parameters.r_unit_sigma / parameters.r_unit
-    assert np.std(divider) == pytest.approx((1 - k) * unit * math.sqrt(1 / 44 + 1 / 4) * 100, rel=0.06)
+    assert np.std(divider) == pytest.approx((1 - k) * unit * math.sqrt(1 / 40 + 1 / 2) * 100, rel=0.06)
 
 
 def test_parameter_file_round_trip_with_a_lead(tmp_path):
@@ -443,3 +443,20 @@ def test_parameter_file_round_trip_with_a_lead(tmp_path):
     led = nominal(r_lead=625.0, r_lead_sigma=0.5, bank_gate_f=(0.3e-12,) * 64)
     save(led, path)
     assert load(path) == led
+
+
+def test_pad_carries_no_signal_with_an_ideal_ota():
+    ideal = Ota(1e7, 1e14, math.inf, 0.0)
+    plain = butterworth_channel(R, C, 2.0, ideal)
+    padded = dataclasses.replace(plain, r_pad=R)
+    freq = [1e5, 5e6, 10e6]
+    assert np.allclose(padded.response(freq), plain.response(freq), rtol=1e-5)
+    assert "r_pad" in padded.noise_contributions(np.array([1e6]), 300.0)
+    assert "r_pad" not in plain.noise_contributions(np.array([1e6]), 300.0)
+
+
+def test_pad_loads_the_last_summing_node_with_a_real_ota():
+    real = Ota(1e3, 100e6, math.inf, 6e-9)
+    plain = butterworth_channel(R, C, 2.0, real)
+    padded = dataclasses.replace(plain, r_pad=R)
+    assert f3db(padded) < f3db(plain) * 0.99
