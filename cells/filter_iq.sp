@@ -23,10 +23,8 @@ xrqn outp sumn vss rppd w=2u l=38.4u b=0
 .subckt biquad_b_network inp inn sump sumn vss
 xr3p inp sump vss rppd w=2u l=38.4u b=0
 xr3n inn sumn vss rppd w=2u l=38.4u b=0
-xrpadp1 sump padp vss rppd w=2u l=38.4u b=0 ; 2r to the common mode a side
-xrpadp2 padp padmid vss rppd w=2u l=38.4u b=0
-xrpadn2 padmid padn vss rppd w=2u l=38.4u b=0
-xrpadn1 padn sumn vss rppd w=2u l=38.4u b=0
+* one device, since klu refuses a .nodeset on a node that only rppd bodies touch
+xrpad sump sumn vss rppd w=2u l=153.6u b=0 ; four unit lengths, 2r to the common mode a side
 .ends
 
 * tow-thomas b back to a, crossed so the biquad loop is negative
