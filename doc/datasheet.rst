@@ -32,15 +32,17 @@ Block diagram
                     integrator_iq    integrator_iq   integrator_iq
                          ▲ code[5:0] through sg13g2_buf_4 ────────┘
     refp/refn ──► [replica: integrator_iq, 3R, steering] ──► ramp ─┐
-    refp/refn ──► [rppd divider, k = 44/48] ────────────► thresh ─►[comparator]──► cmp
+    refp/refn ──► [rppd divider, k = 40/42] ────────────► thresh ─►[comparator]──► cmp
     clk, rst_n ──► [illtrim_cal (SystemVerilog)] ◄── cmp ; ──► phases, code_rep, code, done
     [bias: constant-gm + start-up] ──► 10 uA to every integrator half and the comparator
 
 Every integrator pair of the filter is one integrator_iq, whose I half serves channel I and
 whose Q half serves channel Q. All time constants use one rppd resistance R of 5 kohm and a
-bank of nominal 3.18 pF. The lossy stage has its input resistor and R across its bank.
-Tow-Thomas A takes R from the lossy stage and has R across its bank, and Tow-Thomas B takes R
-from A and returns to A through a crossed R. The whole passband gain is set by the lossy
+bank that calibrates to about 2.5 pF at tt, less than the ideal 3.18 pF because each OTA's
+finite gain-bandwidth adds capacitance (Calibration). The lossy stage has its input resistor and
+R across its bank. Tow-Thomas A takes R from the lossy stage and has R across its bank, and
+Tow-Thomas B takes R from A, returns to A through a crossed R and has a 4R pad across its
+summing nodes. The whole passband gain is set by the lossy
 stage's input resistor together with the 50 ohm source.
 
 Pins
@@ -175,16 +177,15 @@ dummy. Its 3R input resistors stay on refp and refn at all times. PMOS switches 
 nodes steer their current forward, crossed or into vcm, so the reference load never changes.
 After one clock period the replica's differential ramp is V_ref·T/(3R·C(code)). The comparator
 compares it with a threshold taken from the same reference through an rppd divider
-(k = 44/48), so the decision depends only on RC against the clock period. A ramp above the
+(k = 40/42), so the decision depends only on RC against the clock period. A ramp above the
 threshold means that RC is short, and the bit under trial is kept. The search therefore ends
 on the largest code whose ramp still exceeds the threshold.
 
-The threshold lies 18 % above the ideal ramp of a 10 MHz RC. Each filter integrator's OTA
+The threshold lies 23 % above the ideal ramp of a 10 MHz RC. Each filter integrator's OTA
 puts vout·s/ωu on its summing node, and every resistor there draws current from it, which adds
 about ΣG/ωu of capacitance to the bank. The replica, whose summing node carries only its 3R,
 sees little of it, so the decision is set where the filter measures 10 MHz on the extracted
-core. What is left over the corners is the spread of ωu after calibration, from 9.81 MHz at
-fast_hot to 10.09 MHz at slow_cold (trim testbench).
+core. The corners then calibrate to 9.94 to 10.00 MHz (trim testbench).
 
 Each bit takes seven clock cycles, and the logic's outputs follow the phases below.
 
@@ -372,9 +373,13 @@ core.
 An rppd resistor of R/6.75 (13.5/38.4 um) sits between each OTA input and its bank, so the
 bank's admittance is sC/(1 + sR_zC). This lead cancels the phase lag of an OTA whose
 unity-gain frequency is only 8 to 14 times the cutoff. It is the unit's length at a wider
-width, so it follows R, and R_zC follows the calibrated RC. The response then stays within
-0.29 dB of the ideal third-order Butterworth with the same gain and -3 dB point at every
-corner (shape row, trim testbench).
+width, so it follows R, and R_zC follows the calibrated RC.
+
+The ΣG/ωu capacitance differs between the stages, so an OTA slower or faster than typical
+would still move the biquad's Q. A pad of 4R across Tow-Thomas B's summing nodes, one rppd of
+four unit lengths, brings B's load toward A's. It carries no signal, since both its ends are
+virtual grounds. The response then stays within 0.25 dB of the ideal third-order Butterworth
+with the same gain and -3 dB point at every corner (shape row, trim testbench).
 
 The bias is a beta multiplier with an rppd resistor and a start-up device. It gives ten separate 10 uA outputs,
 one for each integrator half of the filter and the replica, one for the comparator and a

@@ -16,7 +16,7 @@ are rppd and capacitors cap_cmim.
                  integrator_iq    integrator_iq   integrator_iq
                       ▲ code[5:0] through sg13g2_buf_4 ────────┘
  refp/refn ──► [replica: integrator_iq, 3R, steering] ──► ramp ─┐
- refp/refn ──► [rppd divider, k = 44/48] ────────────► thresh ─►[comparator]──► cmp
+ refp/refn ──► [rppd divider, k = 40/42] ────────────► thresh ─►[comparator]──► cmp
  clk, rst_n ──► [illtrim_cal (SystemVerilog)] ◄── cmp ; ──► phases, code_rep, code, done
  [bias: constant-gm + start-up] ──► 10 uA to every integrator half and the comparator
 ```
@@ -38,20 +38,20 @@ item in `signoff/pending`, and its three planted faults were caught.
 
 | row | limit | tt | slow_cold | fast_hot | tt, 10 samples | bench | state |
 |---|---|---|---|---|---|---|---|
-| function | ≥ 4 and ≤ 6 dB | 4.987 to 4.99 | 5.171 to 5.19 | 4.738 to 4.761 |  | system | met |
-| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 9.978 to 9.981 | 10.08 to 10.09 | 9.808 to 9.827 |  | trim | met |
-| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.917 to 10.01 | trim | met |
+| function | ≥ 4 and ≤ 6 dB | 4.936 to 4.953 | 4.98 to 4.997 | 4.891 to 4.906 |  | system | met |
+| cutoff | ≥ 9.6 and ≤ 10.4 MHz | 9.944 to 9.957 | 9.986 to 9.997 | 9.946 to 9.96 |  | trim | met |
+| cutoff_mismatch | ≥ 9.6 and ≤ 10.4 MHz |  |  |  | 9.868 to 10.12 | trim | met |
 | cal_cycles | ≥ 6 and ≤ 160 cycles | 109 | 109 | 109 |  | system | met |
-| gain | ≥ 7.5 and ≤ 8.5 dB | 8.066 | 8.063 | 8.035 |  | trim | met |
-| noise | ≤ 90 uVrms | 62.85 |  | 65.09 to 65.11 |  | trim | met |
-| hd3 (codes 0 and 63) | ≤ -60 dBc | -79.55 to -78.63 | -72.23 to -71.96 | -69.89 to -69.79 |  | hd3 | met |
-| image_rejection | ≥ 40 dB |  |  |  | 50.63 to 61.08 | trim | met |
-| image_rejection_stretch | ≥ 50 dB |  |  |  | 50.63 to 61.08 | trim | stretch, met |
+| gain | ≥ 7.5 and ≤ 8.5 dB | 8.053 | 8.046 | 8.021 |  | trim | met |
+| noise | ≤ 90 uVrms | 65.54 to 65.55 |  | 67.61 to 67.63 |  | trim | met |
+| hd3 (codes 0 and 63) | ≤ -60 dBc | -78.69 to -77.75 | -71.54 to -71.04 | -69.02 to -68.86 |  | hd3 | met |
+| image_rejection | ≥ 40 dB |  |  |  | 51.02 to 69.76 | trim | met |
+| image_rejection_stretch | ≥ 50 dB |  |  |  | 51.02 to 69.76 | trim | stretch, met |
 | power | ≤ 15 mW | 11.32 |  |  |  | system | met |
-| stability_differential | ≥ 60 deg | 67.61 to 109.3 | 67.82 to 112.8 | 64.75 to 105.1 |  | stability | met |
-| stability_common_mode | ≥ 45 deg | 59.11 to 63.73 | 64.37 to 68.53 | 54.11 to 59.87 |  | stability | met |
+| stability_differential | ≥ 60 deg | 67.61 to 109.3 | 67.82 to 112.8 | 64.75 to 109.0 |  | stability | met |
+| stability_common_mode | ≥ 45 deg | 59.13 to 63.73 | 64.4 to 68.53 | 54.11 to 59.87 |  | stability | met |
 | startup | ≥ 0.9 and ≤ 1.1 ratio | 1 | 1 | 1 |  | startup | met |
-| model_agreement | ≤ 2 % | 0.177 to 0.209 | 0.756 to 0.861 | 0.549 to 0.74 |  | model | met |
+| model_agreement | ≤ 2 % | 0.591 to 0.721 | 0.612 to 0.716 | 0.0183 to 0.159 |  | model | met |
 | logic_bench | 0 failures | 0 |  |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  |  | logic | met |
 | logic_slack | ≥ 0 ns | 0.121 to 4.854 |  |  |  | flow | met |
@@ -60,18 +60,18 @@ item in `signoff/pending`, and its three planted faults were caught.
 | ota_gain (own) | ≥ 60 dB | 58.85 to 60.16 | 57.12 to 58.88 | 55.51 to 58.95 |  | ota | missed, pending |
 | ota_noise (own) | ≤ 12 nV/√Hz | 10.39 to 11.78 | 9.957 to 10.91 | 11.39 to 13.56 |  | ota | missed, pending |
 | ota_start (own) | ≥ 0.6 and ≤ 0.7 V | 0.649 | 0.651 | 0.654 |  | ota | met |
-| code (own) | ≥ 4 and ≤ 59 | 32 | 19 | 47 |  | trim | met |
-| code_tt (own) | ≥ 26 and ≤ 38 | 32 |  |  |  | trim | met |
-| spur (own) | ≤ -60 dBc | -79.55 to -78.63 | -71.96 to -70 | -69.89 to -69.79 |  | hd3 | met |
+| code (own) | ≥ 4 and ≤ 59 | 29 | 17 | 44 |  | trim | met |
+| code_tt (own) | ≥ 26 and ≤ 38 | 29 |  |  |  | trim | met |
+| spur (own) | ≤ -60 dBc | -78.69 to -77.75 | -71.04 to -69.91 | -69.02 to -68.86 |  | hd3 | met |
 | bank_dnl (own) | ≤ 0.5 LSB | 0.281 to 0.318 | 0.255 to 0.279 | 0.312 to 0.356 |  | bank | met |
 | bank_inl (own) | ≤ 1 LSB | 0.419 to 0.437 | 0.382 to 0.401 | 0.461 to 0.48 |  | bank | met |
 | bank_falls (own) | 0 | 0 | 0 | 0 |  | bank | met |
-| shape (own) | ≤ 0.3 dB | 0.0884 to 0.0893 | 0.287 to 0.288 | 0.25 to 0.251 |  | trim | met |
-| cutoff_calibrated (own) | ≥ 9.75 and ≤ 10.25 MHz | 9.978 to 9.981 | 10.08 to 10.09 | 9.808 to 9.827 |  | trim | met |
-| cutoff_calibrated_mismatch (own) | ≥ 9.75 and ≤ 10.25 MHz |  |  |  | 9.917 to 10.01 | trim | met |
-| comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.2 | 0.503 | 0.132 |  | comparator | met |
-| comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.462 | comparator | met |
-| comparator_speed (own) | ≤ 18.5 ns | 1.595 | 1.896 | 1.569 |  | comparator | met |
+| shape (own) | ≤ 0.3 dB | 0.104 | 0.241 to 0.242 | 0.225 |  | trim | met |
+| cutoff_calibrated (own) | ≥ 9.75 and ≤ 10.25 MHz | 9.944 to 9.957 | 9.986 to 9.997 | 9.946 to 9.96 |  | trim | met |
+| cutoff_calibrated_mismatch (own) | ≥ 9.75 and ≤ 10.25 MHz |  |  |  | 9.868 to 10.12 | trim | met |
+| comparator_offset (own) | ≥ -3 and ≤ 3 mV | 0.21 | 0.522 | 0.151 |  | comparator | met |
+| comparator_offset_mismatch (own) | sigma ≤ 0.54 mV |  |  |  | 0.467 | comparator | met |
+| comparator_speed (own) | ≤ 18.5 ns | 1.595 | 1.899 | 1.567 |  | comparator | met |
 
 The logic rows run once, with no analog corner: the logic bench in Icarus (376 cases around
 the calibration model, and the reset test), and the flow bench through OpenROAD at the kit's
@@ -158,8 +158,8 @@ code 0 until done.
 | cmfb | 45 kohm rppd sense pair with 100 fF bypass capacitors, NMOS differential-pair error amplifier against vcm, 12/1 um diode loads that mirror into the OTA's controlled loads (up to 1.4 times the pair's current with the fixed loads); it also raises kick, which pulls the OTA's first stage down while the output common mode is far below vcm |
 | bank | 33 fixed cap_cmim units of 35.4 fF and 2^k units for bit k, PMOS switch at the virtual-ground side scaled with the bit (12 um fingers from bit 2, as drawn), off bits' free plates tied to the OTA output by a transmission gate |
 | integrator_iq | the drawn core: two integrator halves (I and Q), each an ota, a cmfb, two banks, a 13.5/38.4 um rppd lead resistor (R/6.75) between each OTA input and its bank, and a transmission-gate reset switch from each OTA input to its output, with the OTA's outputs on drivep/driven beside outp/outn |
-| filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too; the lossy stage's Rin and Rf have four times the unit's area for image rejection |
-| replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, a 2 + 44 + 2 quarter-unit rppd threshold divider (k = 44/48) |
+| filter_iq | three integrator_iq and the rppd networks of both channels, written once as subcircuits that the stability testbench uses too; the lossy stage's Rin and Rf have four times the unit's area for image rejection, and a 4R pad across Tow-Thomas B's summing nodes brings its ΣG/ωu load toward A's |
+| replica | one integrator_iq (the Q half idles as a dummy), 3 x 5 kohm from each reference, PMOS steering switches with their n-wells on vcm, an rppd threshold divider of a quarter-length unit, ten units and a quarter-length unit (k = 40/42) |
 | comparator | resistor-loaded NMOS preamplifier auto-zeroed through its own drains, an ac-coupled second stage auto-zeroed the same way, 1.44 pF ramp and threshold capacitors, StrongARM latch, SR latch behind equal inverters |
 | bias | beta multiplier with a 38/1 um rppd resistor and a start-up device, ten separate 10 uA PMOS outputs |
 | illtrim | filter_iq, the tuning section (bias, replica, comparator, buffers and the place of the logic, illtrim_cal) and the kit's code buffers |

@@ -6,7 +6,7 @@ Each integrator's OTA reaches only 85 to 138 MHz of unity-gain frequency (model 
 
 An rppd resistor is placed in series with each bank, between the OTA input (port sump or sumn) and the bank's own net (banksump, banksumn). The bank's admittance becomes sC/(1 + sR_zC), a lead that cancels the lag. The resistor is the unit's length at a wider width, so it follows R over process and temperature, and R_zC follows the calibrated RC. The resistor sits on the summing side, so the bank's tracks and plates are behind it and the OTA input keeps about 0.1 pF of its own wiring.
 
-The lead uncovers the ΣG/ωu capacitance, and that capacitance differs between the stages (3.6G, 3G and G on the lossy stage, Tow-Thomas A and Tow-Thomas B). A slow OTA then lengthens A's time constant more than B's, which raises the biquad's Q, and a fast one lowers it. A pad of four units in series across Tow-Thomas B's summing nodes (2R from each to the common mode) brings B's load to 1.5G. It carries no signal, since both its ends are virtual grounds, and it adds 2 to 3 uVrms of noise.
+The lead uncovers the ΣG/ωu capacitance, and that capacitance differs between the stages (3.6G, 3G and G on the lossy stage, Tow-Thomas A and Tow-Thomas B). A slow OTA then lengthens A's time constant more than B's, which raises the biquad's Q, and a fast one lowers it. A pad across Tow-Thomas B's summing nodes, one rppd of four unit lengths (2R from each node to the common mode), brings B's load to 1.5G. It carries no signal, since both its ends are virtual grounds, and it adds 2 to 3 uVrms of noise.
 
 The filter then runs about 19 % below the replica's ideal decision, so the threshold divider moved from k = 27/35 to 40/42 (a quarter-length unit, ten filter units and a quarter-length unit), and the bank's fixed part from 48 to 33 units, which keeps tt near the middle of the code range.
 
@@ -14,20 +14,20 @@ The bank reset switch stays between the OTA input and the output. Across the ban
 
 ## Attempts
 
-| attempt | lead | pad | k | code tt / slow_cold / fast_hot | cutoff (MHz) | shape_db |
+| attempt | lead | pad across B | k | code tt / slow_cold / fast_hot | cutoff (MHz) | shape_db |
 |---|---|---|---|---|---|---|
 | 1 | R/8 (w = 16 um) | none | 27/35 | 46 at tt | 8.49 to 8.50 at tt | 0.11 at tt |
 | 2 | R/8 | none | 34/38 | 34 / 21 / 49 | 9.954 to 9.959 / 9.992 to 10.004 / 9.953 to 9.970 | 0.125 / 0.426 / 0.117 |
 | 3 | R/6.75 (w = 13.5 um) | none | 44/48 | 32 / 19 / 47 | 9.978 to 9.981 / 10.08 to 10.09 / 9.808 to 9.827 | 0.088 / 0.288 / 0.251 |
 | 4 | R/6.75 | 2R | 92/94 | 27 / 16 / 41 | 9.887 to 9.898 / 9.728 to 9.734 / 10.044 to 10.059 | 0.105 / 0.165 / 0.216 |
 | 5 | R/6.75 | 4R | 44/46 | 28 / 17 / 43 | 10.11 to 10.12 / 9.986 to 9.996 / 10.043 to 10.061 | 0.092 / 0.240 / 0.222 |
-| 6 | R/6.75 | 4R | 40/42 | 29 / 17 / 44 | 9.944 to 9.956 / 9.986 to 9.996 / 9.946 to 9.960 | 0.105 / 0.240 / 0.226 |
+| 6 | R/6.75 | 4R | 40/42 | 29 / 17 / 44 | 9.944 to 9.957 / 9.986 to 9.997 / 9.946 to 9.960 | 0.104 / 0.242 / 0.225 |
 
 Every figure comes from the trim testbench on the extracted core with the 33-unit fixed part (`signoff sim signoff/illtrim.toml trim --samples 0`, configuration illtrim, and for attempts 3 and 6 the whole sign-off run). Attempt 1 ran at tt only.
 - Attempt 2 missed the shape row at slow_cold, where the response stood 0.43 dB high near 7.9 MHz while fast_hot fell 0.12 dB low.
 - Attempt 3 took more lead, which met the shape row at the three corners with 0.012 dB to spare at slow_cold. The crossing ss 1.08 V 85 C then read 0.33 dB (`make crossed` on that drawing), and the cutoff spread 2.8 % between slow_cold and fast_hot.
-- Attempt 4 padded B with 2R a side. It halved the shape's spread but reversed the cutoff's, and slow_cold calibrated to 9.73 MHz, under the 9.75 MHz row.
-- Attempts 5 and 6 use half that pad. Attempt 6 moves the decision down to the middle of the code steps, and it is the design as committed.
+- Attempt 4 padded B with R a side. It halved the shape's spread but reversed the cutoff's, and slow_cold calibrated to 9.73 MHz, under the 9.75 MHz row.
+- Attempts 5 and 6 use half that pad. Attempt 6 moves the decision down to the middle of the code steps, and it is the design as committed. Its pad was first four unit resistors in series, which gave the same corner figures within 0.001 MHz and 0.002 dB, but it stopped the mismatch samples (note on nodesets between resistor bodies), so it is now one device.
 
 k was moved each time by the shift that the previous run measured, with the ramp of each bit trial from the calibration log and the comparator's effective threshold, which lay 2.5 to 4.7 mV under k·V_ref.
 
