@@ -105,7 +105,7 @@ Findings
      - The replica's steering switches have their n-wells on vcm. The bank switches are
        sized at slow_cold.
      - crossed-corner runs outside CI
-     - replica switch wells on vcm; at ss 1.32 V -20 C wcs the calibrated cutoff is 9.72 to 9.75 MHz and the loops keep 69.8° (crossed-corner record in doc/records.rst)
+     - replica switch wells on vcm; at ss 1.32 V -20 C wcs the calibrated cutoff is 9.72 to 9.75 MHz and the loops keep 69.8° (crossed-corner record, Records outside sign-off)
 
    * - R11
      - With A0 of 55 dB and 400 MHz GBW the lossy stage has 39 dB of loop gain at 1 MHz,
@@ -278,7 +278,7 @@ test or run named beside it. The state column gives what the runs named there pr
      - serious
      - The CMFB's diodes are 12/1 um and each controlled load two of them, so the loads reach 1.4 times the pair's current and a common mode stuck high recovers through the CMFB itself. The ota bench starts a pair with its outputs stuck at vdd and at 0 V.
      - crossed-corner record; recovery and gain at the crossings
-     - at the six crossings (doc/records.rst) the output common mode stays within 0.628 to 0.677 V, the gain within 7.93 to 8.07 dB and every loop keeps 69.8° differential; the calibrated cutoff misses 10.4 MHz at ss 1.08 V -20 C bcs (10.53 to 10.56 MHz, pending as crossed_cutoff)
+     - at the six crossings (Records outside sign-off) the output common mode stays within 0.628 to 0.677 V, the gain within 7.93 to 8.07 dB and every loop keeps 69.8° differential; the calibrated cutoff misses 10.4 MHz at ss 1.08 V -20 C bcs (10.53 to 10.56 MHz, pending as crossed_cutoff)
 
    * - D14
      - The drawn bank's bits do not add. Plates of bits that are off sit on the output and
@@ -316,8 +316,8 @@ Third round
 
 The first release was read as built, with its sign-off run, datasheet plots and model, and
 the plan for the second release was read against it by hand calculation and the model's own
-equations. D19 and D21 are covered by this release. The others stay open for the later parts
-of the second release.
+equations. D17 to D21 are covered by this release, D18 in part. The others stay open for
+the later parts of the second release.
 
 .. list-table::
    :header-rows: 1
@@ -335,9 +335,11 @@ of the second release.
        8 to 13 times the cutoff. The calibrated cutoff moves with it, from 9.68 MHz at
        slow_cold to 10.31 MHz at fast_hot.
      - serious
-     - A response-shape budget of 0.3 dB and a calibrated-cutoff budget of 2.5 %.
-     - response-shape and calibrated-cutoff rows (trim testbench); crossed corners; 40 samples
-     - open
+     - A response-shape budget of 0.3 dB and a calibrated-cutoff budget of 2.5 %, met by the
+       lead of D18 and a 4R pad across Tow-Thomas B's summing nodes.
+     - shape, cutoff_calibrated and cutoff_calibrated_mismatch (own rows, trim testbench);
+       crossed-corner record; 40-sample record
+     - closed: shape 0.104, 0.242 and 0.225 dB and cutoff 9.944 to 9.997 MHz at tt, slow_cold and fast_hot, 9.868 to 10.12 MHz over seeds 1 to 10 (trim testbench, whole sign-off run); shape up to 0.274 dB and cutoff 9.901 to 10.06 MHz at the six crossings, 9.868 to 10.17 MHz over the 40 samples (Records outside sign-off)
 
    * - D18
      - A phase lead that removes only the integrators' phase lag uncovers the capacitance
@@ -347,24 +349,24 @@ of the second release.
      - A fixed rppd phase lead sized at tt, the decision moved by the shift measured on the
        extracted core, and less spread of ωu after calibration.
      - cutoff rows with the phase lead in place; model_agreement
-     - open
+     - closed in part: an R/6.75 lead in the drawn core and k = 40/42; model_agreement 0.02 to 0.72 % (model bench, whole sign-off run); ωu's spread is not reduced, and the pad of D17 lowers the filter's sensitivity to it instead (note on the integrators' excess phase)
 
    * - D19
      - The code is off centre on the extracted core: tt calibrates to 15 of 63 and the wcs
        crossings to 1 to 3, so mismatch or one more wcs corner clips the search at code 0.
      - serious
-     - The fixed part is trimmed from 58 to 48 units a bank, so tt calibrates near the
-       middle of the range.
+     - The fixed part is trimmed from 58 to 48 units a bank, and to 33 with the lead of D18,
+       so tt calibrates near the middle of the range.
      - code and code_tt (own rows, trim testbench); crossed-corner record; 40 samples
-     - codes 30 at tt, 16 at slow_cold and 48 at fast_hot (trim testbench, whole sign-off run); 14 to 50 at the six crossings and 30 in all 40 samples (doc/records.rst)
+     - codes 29 at tt, 17 at slow_cold and 44 at fast_hot (trim testbench, whole sign-off run); 16 to 45 at the six crossings and 28 or 29 in the 40 samples (Records outside sign-off)
 
    * - D20
      - HD5 is -60.8 dBc at slow_cold and code 0, above HD3 (-68.1 dBc), which points to a
        hard limit at a swing end.
      - minor
      - Every harmonic at -66 dBc or less at slow_cold.
-     - hd3 testbench, largest harmonic
-     - open
+     - spur (own row, hd3 testbench)
+     - closed: every harmonic at -69.9 dBc or less at slow_cold and -68.9 dBc or less at every corner (hd3 testbench, whole sign-off run); the spur at code 0 comes from the off bits' transmission gates, and the OTA keeps 91 mV of headroom at the peaks (note on spurs at full swing)
 
    * - D21
      - The 40 mismatch samples of the first release all calibrated to code 15, inside a
@@ -372,8 +374,8 @@ of the second release.
      - serious
      - The bank's steps are one unit (D14), and the random line is taken from a run in which
        the code moves.
-     - 40-sample record (doc/records.rst)
-     - all 40 samples still calibrate to code 30: the replica's ramp spreads by 0.14 % (sigma) against a 1.30 % step, so the random error is read from the ramp (doc/records.rst)
+     - 40-sample record (Records outside sign-off)
+     - closed: with the decision moved for the lead, 5 of the 40 samples calibrate to code 28 and the rest to 29, which puts the decision's random sigma near 0.2 %, as the model's random line has it (Records outside sign-off, Mismatch)
 
    * - D22
      - A bit that joins a running integrator arrives empty, so the state is scaled by

@@ -113,20 +113,23 @@ edge of the array joins the lines. Dummies have both plates on this grid.
 Lead resistors
 --------------
 
-Each half carries two rppd resistors of 16 by 38.4 um, one in series with each bank between
-the OTA's input (sump, sumn) and the bank node (banksump, banksumn). Eight unit widths at the
-unit's length make them R/8 at every corner: 628 ohm at tt, 686 ohm at slow_cold and 572 ohm
-at fast_hot, against 4,997, 5,456 and 4,549 ohm for the unit (operating points of a lone
-resistor in ngspice with each corner's resistor model and temperature). With the lead
+Each half carries two rppd resistors of 13.5 by 38.4 um, one in series with each bank between
+the OTA's input (sump, sumn) and the bank node (banksump, banksumn). 6.75 unit widths at the
+unit's length make them R/6.75 at every corner. At 16 um wide they read 628 ohm at tt, 686 ohm
+at slow_cold and 572 ohm at fast_hot, R/7.96 against 4,997, 5,456 and 4,549 ohm for the unit
+(operating points of a lone resistor in ngspice with each corner's resistor model and
+temperature), and the width was then cut to 13.5 um to balance the response shape between
+slow_cold and fast_hot (note on the integrators' excess phase). With the lead
 resistance Rz, a bank of capacitance C has the admittance sC/(1 + sRzC), and its phase lead
 cancels the lag of the OTA. The width is the one parameter ``lead`` at the top of the script.
 
 The resistors have a row of their own between the OTA's second stage and its input pair, and
 the reset switch sits under the pair. The OTA's input therefore needs only a short lane trunk
 and four short channel tracks, and the spine trunk and the array's tracks hang on the bank
-node. Each OTA input carries 33 to 43 fF of wiring to vss (89 to 112 fF in all) and each bank
-node 158 to 166 fF (449 to 461 fF in all), in the netlist of the run named under Devices. Each
-resistor's body carries 57 fF to vss, which the folding step below splits between its two ends.
+node. Each OTA input carries 33 to 42 fF of wiring to vss (89 to 111 fF in all) and each bank
+node 157 to 165 fF (448 to 460 fF in all), in the netlist of the run named under Devices. Each
+resistor's body carries about 48 fF to vss at 13.5 um (57 fF at 16 um), which the folding step
+below splits between its two ends.
 
 The reset switch joins each OTA input to its output, as it did before the lead. Across the
 bank alone it put the lead into the OTA's unity-gain loop during reset, and reset0 read 53.3
@@ -164,7 +167,7 @@ The extracted counts are from the netlist written by ``signoff run signoff/integ
 (configuration integrator_iq, kind analog, capacitance-only extraction) for the drawing as
 committed, which ended SIGNOFF PASS. In that run netgen matched the circuits uniquely (262
 devices on each side after it combined parallel devices), the cell measured
-integrator_iq.area_um2 = 131,745 and the extracted wiring held 12.73 pF
+integrator_iq.area_um2 = 131,745 and the extracted wiring held 12.69 pF
 (integrator_iq.wiring_fF). The cell is 2.2 um wider than with 48 fixed units, for the lane
 trunks of sump and sumn.
 

@@ -6,7 +6,8 @@ run of the trim testbench (``make mismatch``) and the drift of the calibrated cu
 temperature (``make drift``). Each simulates the drawn core (the netlist that ``make extracted``
 writes) in place of every integrator pair, and the bias and the comparator from their
 schematics, as the models configuration does. Nothing in them is locked. The records below
-were made on the array with one bank a row and 48 fixed units a bank.
+were made on the drawn core with its lead resistors (R/6.75) and 33 fixed units a bank, with
+the 4R pad across Tow-Thomas B's summing nodes and the threshold divider at k = 40/42.
 
 Crossed corners
 ---------------
@@ -72,57 +73,57 @@ printed over both channels and every case.
      - ss_1v08_hot
    * - iref_ratio (0.9 to 1.1)
      - 1.000
+     - 1
+     - 1
      - 1.000
      - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
+     - 1
    * - a0_db (own budget 60)
      - 54.8 to 57.5
-     - **48.6 to 54.9**
+     - 48.6 to 54.9
      - 62.9 to 63.4
      - 56.2 to 58.2
      - 56.9 to 60.4
-     - 51.7 to 56.2
+     - 51.7 to 56.1
    * - gbw_mhz
-     - 105.9
-     - 129.0
-     - 93.0
-     - 121.3
-     - 98.1
-     - 83.5
+     - 106.0
+     - 129.2
+     - 92.96
+     - 121.5
+     - 98.14
+     - 83.47
    * - noise_nv, 100 kHz and 1 MHz (own budget 12)
-     - 9.11 to 11.99
-     - 10.17 to 13.82
-     - 8.19 to 10.37
-     - 8.16 to 10.76
-     - 10.28 to 13.54
-     - 10.93 to 14.58
+     - 10.52 to 12
+     - 11.56 to 13.83
+     - 9.621 to 10.38
+     - 9.307 to 10.76
+     - 12.03 to 13.55
+     - 12.65 to 14.58
    * - pm_diff_deg (60)
-     - 78.2 to 117.9
-     - 67.8 to 114.4
-     - 79.5 to 109.6
-     - 81.4 to 115.2
-     - 72.1 to 120.4
-     - 83.5 to 121.8
+     - 68.1 to 109.2
+     - 63.7 to 109.8
+     - 60.4 to 112.9
+     - 69.1 to 107.0
+     - 67.5 to 111.8
+     - 74.1 to 113.1
    * - pm_cm_deg (45)
-     - 59.0 to 64.0
-     - 55.8 to 61.5
-     - 60.6 to 65.2
-     - 54.7 to 60.2
-     - 61.4 to 66.1
-     - 63.0 to 68.2
+     - 60.3 to 64.9
+     - 57 to 62.1
+     - 62.1 to 66.2
+     - 56.1 to 61
+     - 62.4 to 66.9
+     - 64.4 to 69.1
    * - offset_mv (±3)
-     - 0.376
-     - 0.190
-     - 0.298
-     - 0.562
-     - 0.054
-     - 0.259
+     - 0.454
+     - 0.269
+     - 0.356
+     - 0.688
+     - 0.112
+     - 0.337
    * - decide_ns (18.5)
      - 1.89
-     - 2.03
-     - 1.30
+     - 2.04
+     - 1.29
      - 1.92
      - 1.55
      - 2.48
@@ -134,40 +135,48 @@ printed over both channels and every case.
      - 0.647 to 0.648
      - 0.667 to 0.670
    * - code (own rows 4 to 59)
-     - 30
-     - 48
+     - 29
+     - 43
+     - 17
+     - 45
+     - 17
      - 16
-     - 50
-     - 15
-     - 14
-   * - f3db_mhz (9.6 to 10.4)
-     - 10.01 to 10.02
-     - 10.14 to 10.15
-     - 9.750 to 9.755
+   * - f3db_mhz (9.6 to 10.4; own rows 9.75 to 10.25)
+     - 9.952 to 9.964
      - 10.05 to 10.06
-     - 9.897 to 9.900
-     - 9.839 to 9.845
+     - 9.901 to 9.911
+     - 9.935 to 9.952
+     - 9.91 to 9.919
+     - 9.969 to 9.974
+   * - shape_db (own row 0.3)
+     - 0.075
+     - 0.175 to 0.176
+     - 0.070 to 0.071
+     - 0.178
+     - 0.100
+     - 0.272 to 0.274
    * - gain_db (7.5 to 8.5)
-     - 8.033
-     - 7.978
-     - 8.117
-     - 8.001
-     - 8.103
-     - 8.045
+     - 8.016
+     - 7.958
+     - 8.106
+     - 7.984
+     - 8.089
+     - 8.025
    * - noise_uvrms (90)
-     - 69.1
-     - 71.2
-     - 64.5
-     - 59.6
-     - 78.5
-     - 82.7
+     - 66.4
+     - 68.9
+     - 62.7
+     - 57.5
+     - 75.5
+     - 79.5
+
 
 Every run printed its figures, and every row of the specification that the testbenches carry
-holds at every crossing. The calibrated cutoff stays within 9.75 to 10.15 MHz, the codes
-within 14 to 50, every loop keeps at least 67.8° differential and 54.7° common-mode margin,
-the output common mode stays within 0.628 to 0.677 V and the passband gain within 7.98 to
-8.12 dB. The crossing ss 1.08 V -20 C with bcs passives, which calibrated to 10.53 to
-10.56 MHz on the first drawing, now gives 10.05 to 10.06 MHz at code 50.
+holds at every crossing, as do the own rows on the code, the calibrated cutoff and the
+response shape. The calibrated cutoff stays within 9.901 to 10.06 MHz, the codes within 16
+to 45 and the shape within 0.274 dB (ss_1v08_hot, where the OTA is slowest). Every loop keeps
+at least 60.4° differential (ss_1v32_cold) and 56.1° common-mode margin, the output common
+mode stays within 0.628 to 0.677 V and the passband gain within 7.96 to 8.11 dB.
 
 The OTA's own budgets (open-loop gain 60 dB, input noise 12 nV/√Hz) are missed at most
 crossings, as at the locked corners, now with each OTA fed from the bias cell. The lowest
@@ -176,7 +185,10 @@ list.
 
 The figures come from ``make crossed`` (benches/crossed/corners.toml with the library, cells
 and testbenches of signoff/illtrim.toml, ``signoff sim --samples 0 -j 2``), summed up by
-benches/records.py in build/crossed/summary.md.
+benches/records.py in build/crossed/summary.md. The drawing of the third attempt in the note on
+the integrators' excess phase (lead R/6.75, no pad, k = 44/48) gave 9.835 to 10.07 MHz and a
+shape of 0.33 dB at ss_1v08_hot in the same record's trim testbench, which missed the shape
+row there and led to the pad.
 
 Mismatch
 --------
@@ -190,33 +202,33 @@ sign-off run. All 40 samples finished.
    * - figure
      - value
    * - cutoff of channel I
-     - 9.991 to 10.05 MHz
+     - 9.868 to 10.15 MHz
    * - cutoff of channel Q
-     - 9.983 to 10.06 MHz
+     - 9.890 to 10.17 MHz
    * - calibrated code
-     - 30 in every sample
-   * - replica's ramp at trial code 30 (kept in every sample)
-     - 0.5375 to 0.5399 V, sigma 0.14 %
-   * - replica's ramp at trial code 31 (dropped in every sample)
-     - 0.5303 to 0.5333 V, sigma 0.14 %
+     - 29 in 35 samples, 28 in 5
+   * - cutoff at code 29, mean and sigma over both channels
+     - 9.942 MHz, 0.25 %
+   * - cutoff at code 28, mean and sigma over both channels
+     - 10.114 MHz, 0.24 %
    * - image rejection
-     - 50.2 to 74.2 dB
+     - 51.0 to 71.0 dB
    * - samples at 40 dB or more (image_rejection row)
      - 40 of 40
    * - samples at 50 dB or more (stretch row)
      - 40 of 40
 
-All 40 samples still calibrate to one code. The bank's steps are now one unit, and one code
-step moves the ramp by 1.30 %, while the replica's random error moves it by 0.14 % (sigma),
-so the decision point, which lies between 0.5333 and 0.5375 V, is never crossed. The run
-therefore shows the replica's random error through the ramp rather than through the code.
-The cutoff's spread over the samples (9.983 to 10.06 MHz) is that of the filter's own R and C
+Every sample meets the calibrated-cutoff rows (9.75 to 10.25 MHz). The code now moves: the
+typical corner's decision lies about 0.23 % of the ramp under code 29's, from the ramps of the
+bit trials and the comparator's effective threshold in the whole sign-off run, and 5 of 40
+samples cross it. That makes the decision's random sigma about 0.2 %, which the model's random
+line (3 sigma of -0.60 to +0.65 % at tt, model bench of the whole sign-off run) agrees with.
+Within one code the cutoff spreads by 0.25 % (sigma), which is the filter's own R and C
 against the replica's.
 
-The figures come from ``make mismatch JOBS=4`` (``signoff sim signoff/illtrim.toml trim
+The figures come from ``make mismatch JOBS=6`` (``signoff sim signoff/illtrim.toml trim
 --corner tt --samples 40``), summed up by benches/records.py in build/mismatch/summary.md. The
-ramp figures are the fifth and sixth ramp_swing_v lines of each sample's command log in the
-same run.
+per-code figures are taken from the same run's command logs.
 
 Drift
 -----
@@ -237,21 +249,22 @@ cutoff by 1.785 % over the 105 K between the ends.
      - beyond rppd
    * - -20 C
      - 85 C
-     - 30
-     - 10.117 to 10.121
-     - 9.907 to 9.910
-     - -2.07 to -2.08 %
-     - 0.29 to 0.30 %
+     - 29
+     - 10.020 to 10.033
+     - 9.826 to 9.838
+     - -1.94 to -1.95 %
+     - 0.15 to 0.16 %
    * - 85 C
      - -20 C
-     - 29
-     - 10.003 to 10.009
-     - 10.216 to 10.223
-     - +2.12 to +2.14 %
-     - 0.34 to 0.35 %
+     - 28
+     - 9.991 to 9.999
+     - 10.189 to 10.199
+     - +1.99 %
+     - 0.20 to 0.21 %
 
-The calibration follows temperature by one code (30 at -20 C, 29 at 85 C). A held code moves
-the cutoff about 0.3 % more than rppd alone would, so the architecture's drift budget
-(rppd's 170 ppm/K and no more) is missed by that much. The cause of the rest was not
-examined. The figures come from ``make drift``, summed up by
-benches/records.py in build/drift/summary.md.
+The calibration follows temperature by one code (29 at -20 C, 28 at 85 C). A held code moves
+the cutoff 0.15 to 0.21 % more than rppd alone would, so the architecture's drift budget
+(rppd's 170 ppm/K and no more) is missed by that much. On the drawing without the pad (third
+attempt of the note on the integrators' excess phase) the same record gave 0.04 to 0.07 %, and
+on the 48-unit core without the lead 0.29 to 0.35 %. The figures come from ``make drift``,
+summed up by benches/records.py in build/drift/summary.md.

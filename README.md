@@ -85,11 +85,12 @@ the model bench's, takes its current from the bias cell as the filter does (6.84
 signoff/integrator_iq.toml beside the run above, which ended SIGNOFF PASS).
 
 Outside CI, the crossed corners, 40 mismatch samples and the drift over temperature ran on
-the same core (doc/records.rst). Every crossing calibrates to 9.75 to 10.15 MHz at codes 14
-to 50. All 40 samples calibrate to code 30, with the cutoff at 9.983 to 10.06 MHz and image
-rejection at 50.2 to 74.2 dB. A code found at one end of the temperature range and held at the
-other moves the cutoff 2.07 to 2.14 %, about 0.3 % beyond rppd's own drift. Every missed
-figure is listed in `signoff/pending`.
+the same design (Records outside sign-off). Every crossing calibrates to 9.901 to 10.06 MHz at
+codes 16 to 45, with the response within 0.274 dB of the ideal. The 40 samples calibrate to
+codes 28 and 29, with the cutoff at 9.868 to 10.17 MHz and image rejection at 51.0 to
+71.0 dB. A code found at one end of the temperature range and held at the other moves the
+cutoff 1.94 to 1.99 %, 0.15 to 0.21 % beyond rppd's own drift. Every missed row is listed in
+`signoff/pending`.
 
 ## Use
 

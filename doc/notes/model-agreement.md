@@ -80,17 +80,17 @@ The model prints its cutoff budget line by line, in percent of 10 MHz. Random pa
 | code step | from the decision, 3k / (2 pi T), to one step above it at the code of an ideal search, and where that code lies |
 | random, 3 sigma | comparator offset after auto-zero (the measured offset as the mean, and as sigma the bound of the comparator's mismatch row), replica OTA offset over V_ref, replica against filter R and C, kT/C and 3R noise |
 | systematic, replica against filter | replica OTA gain and GBW, the filter's OTAs and lead against ideal OTAs without a lead, their product after calibration, steering switch resistance |
-| window, divider, reference, charge injection | divider mismatch from quarter-length units, k's denominator of them in the chain; window width and charge injection are not in the model, and the reference cancels against k V_ref |
+| window, divider, reference, charge injection | divider mismatch from the divider's units, counted in quarter lengths (DIVIDER_UNITS); window width and charge injection are not in the model, and the reference cancels against k V_ref |
 | sum | the lines' lows and highs added, against ±4 % (specification) and ±2.5 % (project) |
 
 The OTA's offset sigma comes from the ota fixture's quiet integrator with the kit's mismatch models over seeds 1 to 10, both halves, whose output follows the offset at DC (0.79 mV at tt, model bench at commit 635cc98).
 
-With R_z = R/8 and c_gate = 0.3 pF at every code, the parameters that the model bench wrote in the last whole sign-off run of signoff/illtrim.toml give the figures below (`python3 -m model`, with the OTA's offset sigma of 0.79 mV at every corner and k = 27/35).
+Every line is 100 ln of a cutoff ratio, so the decision's offset and the filter's shift add up to the model's own calibrated cutoff. With the design as built (lead R/6.75, a 4R pad across Tow-Thomas B's summing nodes, k = 40/42), the model bench of the whole sign-off run of signoff/illtrim.toml gives:
 
-| corner | code | cutoff | shape | systematic | random, 3 sigma | sum |
-|---|---|---|---|---|---|---|
-| tt | 30 | 8.375 MHz | 0.19 dB (0 to -0.19) | -16.1 % | -0.65 to +0.70 % | -17.4 to -14.7 % |
-| slow_cold | 16 | 8.489 MHz | 0.10 dB (+0.10 to -0.06) | -15.0 % | -0.60 to +0.75 % | -16.2 to -13.3 % |
-| fast_hot | 49 | 8.265 MHz | 0.30 dB (0 to -0.30) | -16.9 % | -0.67 to +0.70 % | -18.3 to -15.7 % |
+| corner | code | cutoff | shape | code step | systematic | random, 3 sigma | sum |
+|---|---|---|---|---|---|---|---|
+| tt | 29 | 10.016 MHz | 0.130 dB | +20.52 to +22.03 % | -21.43 % | -0.60 to +0.65 % | -1.55 to +1.29 % |
+| slow_cold | 18 | 9.925 MHz | 0.184 dB | +20.52 to +22.11 % | -21.54 % | -0.54 to +0.69 % | -1.60 to +1.31 % |
+| fast_hot | 44 | 9.962 MHz | 0.265 dB | +20.52 to +21.69 % | -21.66 % | -0.61 to +0.65 % | -1.78 to +0.73 % |
 
-The lead takes the shape from 1.0 to 1.5 dB down to 0.10 to 0.30 dB and moves the systematic line by -17.6 % at tt, so the decision must move up by about 19 % to bring tt back to 10 MHz. What no fixed decision removes is the systematic line's spread over the corners, -15.0 to -16.9 %.
+model_agreement reads 0.59 to 0.72 % at tt, 0.61 to 0.72 % at slow_cold and 0.02 to 0.16 % at fast_hot, and the model's noise stands 2.5 to 2.6 % above the trim testbench's (67.2, 66.6 and 69.4 against 65.5, 64.9 and 67.6 uVrms). The random line's sigma, about 0.2 % at tt, agrees with the 40-sample record, in which 5 samples cross the decision that lies about 0.23 % under code 29's ramp (Records outside sign-off, Mismatch).
