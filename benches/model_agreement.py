@@ -199,11 +199,11 @@ def node_frequencies():
 
 def bank(decks, work, r_lead):
     """Feedback capacitance of the drawn sump/outn bank, the sump node's own capacitance and its part on
-    the OTA's side of the lead at every code, from the bank testbench's own deck, so that the model
+    the OTA's side of the phase lead at every code, from the bank testbench's own deck, so that the model
     and the bank rows read one measurement.
 
-    With a lead the node's capacitance at the deck's two frequencies gives the split, and both
-    capacitances are taken back to zero frequency, where the lead takes no share."""
+    With a phase lead the node's capacitance at the deck's two frequencies gives the split, and both
+    capacitances are taken back to zero frequency, where the phase lead takes no share."""
     body = decks.project("benches/bank.sp").splitlines()[1:]
     run(work, "bank", "model bank capacitance\n" + decks.header + "\n" + "\n".join(body) + "\n")
     banks = read_bank(work / "bank.txt", CODES)
@@ -349,7 +349,7 @@ def main():
         gate = np.array(values["bank_gate_f"])
         side = np.array(values["bank_node_f"]) - np.array(values["bank_f"]) - gate
         print(f"lead {values['r_lead']:.6g} ohm, sigma {values['r_lead_sigma']:.3g} ohm")
-        print(f"summing node on the ota's side of the lead: {gate.min() * 1e12:.3f} to {gate.max() * 1e12:.3f} pF, "
+        print(f"summing node on the ota's side of the phase lead: {gate.min() * 1e12:.3f} to {gate.max() * 1e12:.3f} pF, "
               f"on the bank's side beyond the bank: {side.min() * 1e12:.3f} to {side.max() * 1e12:.3f} pF")
     else:
         print("no lead between the summing node and the bank in cells/integrator_iq.sp")

@@ -154,10 +154,10 @@ The Python model in model/ predicts the calibrated cutoff from block figures tha
 over 200 copies, the cap_cmim unit, the drawn bank's feedback capacitance and the summing
 node's own capacitance at each of the 64 codes, the replica's steering switch, the OTA's gain
 in the ota testbench's own fixture (A0, unity-gain frequency and a second pole or a zero from
-the phase at 10 MHz) with its input noise, the lead resistor, the comparator's offset and the
+the phase at 10 MHz) with its input noise, the phase lead resistor, the comparator's offset and the
 bias cell's output current. It runs the search on the replica's
 state equations over the bit's clock phases, takes the -3 dB point from the filter's node
-equations with a two-pole OTA and the lead in each integrator, and compares it with a
+equations with a two-pole OTA and the phase lead in each integrator, and compares it with a
 transistor calibration and AC run in the same testbench (cutoff_error_pct). It also gives the
 error budget line by line, each line as 100 ln of a cutoff ratio so that the decision's offset
 and the filter's shift add, the input-referred noise from every resistor and OTA, and image
@@ -166,7 +166,7 @@ rejection over 10,000 draws of R and C mismatch.
 The OTA and the bank are measured at the bias cell's current of the corner, which runs from
 6.8 uA at slow_cold to 15.6 uA at fast_hot. The summing node's capacitance is measured with the
 OTA open loop at AC, as it runs in the filter, at 1 MHz and at 100 MHz, which splits it between
-the OTA side and the bank side of the lead. The model leaves out the OTA's output resistance and the coupling between the
+the OTA side and the bank side of the phase lead. The model leaves out the OTA's output resistance and the coupling between the
 channels, which leaves its cutoff within 0.2 to 0.9 % of the transistors' (model_agreement row).
 
 Calibration

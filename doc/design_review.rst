@@ -355,7 +355,7 @@ the later parts of the second release.
      - The code is off centre on the extracted core: tt calibrates to 15 of 63 and the wcs
        crossings to 1 to 3, so mismatch or one more wcs corner clips the search at code 0.
      - serious
-     - The fixed part is trimmed from 58 to 48 units a bank, and to 33 with the lead of D18,
+     - The fixed part is trimmed from 58 to 48 units a bank, and to 33 with the phase lead of D18,
        so tt calibrates near the middle of the range.
      - code and code_tt (own rows, trim testbench); crossed-corner record; 40 samples
      - codes 29 at tt, 17 at slow_cold and 44 at fast_hot (trim testbench, whole sign-off run); 16 to 45 at the six crossings and 28 or 29 in the 40 samples (Records outside sign-off)
@@ -375,7 +375,7 @@ the later parts of the second release.
      - The bank's steps are one unit (D14), and the random line is taken from a run in which
        the code moves.
      - 40-sample record (Records outside sign-off)
-     - closed: with the decision moved for the lead, 5 of the 40 samples calibrate to code 28 and the rest to 29, which puts the decision's random sigma near 0.2 %, as the model's random line has it (Records outside sign-off, Mismatch)
+     - closed: with the decision moved for the phase lead, 5 of the 40 samples calibrate to code 28 and the rest to 29, which puts the decision's random sigma near 0.2 %, as the model's random line has it (Records outside sign-off, Mismatch)
 
    * - D22
      - A bit that joins a running integrator arrives empty, so the state is scaled by

@@ -20,7 +20,7 @@ From the array outwards, each half contains:
   trunks between them;
 * the circuit block, rows of devices stacked from the top of the array downwards: the CMFB
   bypass capacitors and sense resistors, the CMFB transistors, the OTA's first-stage loads,
-  its second stage, the lead resistors, the input pair, the reset switch, the OTA's bias and
+  its second stage, the phase lead resistors, the input pair, the reset switch, the OTA's bias and
   tail, the two output sinks in a row each, the cascodes, its nulling resistors and Miller
   capacitors, then the switches of bank p and bank n;
 * the lane, a column of Metal4 trunks for every net that joins two rows or leaves the half.
@@ -119,7 +119,7 @@ unit's length make them R/6.75 at every corner. At 16 um wide they read 628 ohm 
 at slow_cold and 572 ohm at fast_hot, R/7.96 against 4,997, 5,456 and 4,549 ohm for the unit
 (operating points of a lone resistor in ngspice with each corner's resistor model and
 temperature), and the width was then cut to 13.5 um to balance the response shape between
-slow_cold and fast_hot (note on the integrators' excess phase). With the lead
+slow_cold and fast_hot (note on the integrators' excess phase). With the phase lead
 resistance Rz, a bank of capacitance C has the admittance sC/(1 + sRzC), and its phase lead
 cancels the lag of the OTA. The width is the one parameter ``lead`` at the top of the script.
 
@@ -131,10 +131,10 @@ node 157 to 165 fF (448 to 460 fF in all), in the netlist of the run named under
 resistor's body carries about 48 fF to vss at 13.5 um (57 fF at 16 um), which the folding step
 below splits between its two ends.
 
-The reset switch joins each OTA input to its output, as it did before the lead. Across the
-bank alone it put the lead into the OTA's unity-gain loop during reset, and reset0 read 53.3
+The reset switch joins each OTA input to its output, as it did before the phase lead. Across the
+bank alone it put the phase lead into the OTA's unity-gain loop during reset, and reset0 read 53.3
 degrees at fast_hot against the 60 of core_stability (``signoff run
-signoff/integrator_iq.toml``). The bank then empties through the lead, with a time constant
+signoff/integrator_iq.toml``). The bank then empties through the phase lead, with a time constant
 of 2.3 ns at tt and 2.8 ns at slow_cold against the clock period of 37 ns.
 
 Devices

@@ -266,5 +266,5 @@ The calibration follows temperature by one code (29 at -20 C, 28 at 85 C). A hel
 the cutoff 0.15 to 0.21 % more than rppd alone would, so the architecture's drift budget
 (rppd's 170 ppm/K and no more) is missed by that much. On the drawing without the pad (third
 attempt of the note on the integrators' excess phase) the same record gave 0.04 to 0.07 %, and
-on the 48-unit core without the lead 0.29 to 0.35 %. The figures come from ``make drift``,
+on the 48-unit core without the phase lead 0.29 to 0.35 %. The figures come from ``make drift``,
 summed up by benches/records.py in build/drift/summary.md.

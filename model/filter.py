@@ -72,7 +72,7 @@ class Channel:
         return [self.c_gate_1, self.c_gate_2, self.c_gate_3]
 
     def lead_factors(self, s):
-        """Per stage, the bank side's capacitance c + c_bank and s tau / (1 + s tau), which the lead takes
+        """Per stage, the bank side's capacitance c + c_bank and s tau / (1 + s tau), which the phase lead takes
         from each term of the bank's branch."""
         factors = []
         for c, c_node, c_gate in zip(self.capacitors(), self.node_capacitors(), self.gate_capacitors()):
@@ -99,7 +99,7 @@ class Channel:
             elif far != "vcm":
                 sign, stage = far
                 m[..., node, 3 + stage] += g if sign == "u" else -g
-        # written as the terms without the lead less its share, so no lead gives the same matrix exactly
+        # written as the terms without the phase lead less its share, so no lead gives the same matrix exactly
         for stage, (c, c_node, (bank_side, lead)) in enumerate(zip(self.capacitors(), self.node_capacitors(),
                                                                    self.lead_factors(s))):
             m[..., stage, stage] -= s * (np.asarray(c) + np.asarray(c_node)) - lead * s * bank_side
@@ -129,7 +129,7 @@ class Channel:
         A resistor pair injects a differential current of 2 * 4kT / R into its summing node; an
         OTA's differential input noise sits in series with its input, u = -A (x + e).
         The source's own 50 ohm pair counts, as it does in the transistor testbench.
-        A lead pair's current reaches x through its bank as 2 * 4kT R_z |s (c + c_bank) / (1 + s tau)|^2.
+        A phase lead pair's current reaches x through its bank as 2 * 4kT R_z |s (c + c_bank) / (1 + s tau)|^2.
         """
         kt4 = 4 * BOLTZMANN * temperature
         names = ([name for name, _, _, _ in self.resistors()] + [f"r_lead_{stage + 1}" for stage in range(3)]
@@ -206,7 +206,7 @@ def lead_split(low, high, f_low, f_high, r_lead):
     at f_low.
     """
     if not (r_lead > 0 and 0 < f_low < f_high and high > 0):
-        raise ValueError("lead split needs a lead, two rising frequencies and a positive capacitance")
+        raise ValueError("lead split needs a phase lead, two rising frequencies and a positive capacitance")
 
     def reading(bank_side, f):
         return bank_side / (1 + (2 * math.pi * f * r_lead * bank_side) ** 2)

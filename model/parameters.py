@@ -61,7 +61,7 @@ class Parameters:
         return self.bank_node_f[code]
 
     def gate(self, code):
-        """The part of the summing node's own capacitance on the OTA's side of the lead, zero without a lead."""
+        """The part of the summing node's own capacitance on the OTA's side of the phase lead, zero without a phase lead."""
         if not 0 <= code < CODES:
             raise ValueError(f"code {code} outside 0 to {CODES - 1}")
         return self.bank_gate_f[code]
@@ -118,7 +118,7 @@ def load(path):
         if math.isinf(value) and name not in OUT_OF_BAND:
             raise ParameterError(f"{path}: {name} is infinite")
     if data["r_lead"] > 0 and not all(value > 0 for value in data["bank_gate_f"]):
-        raise ParameterError(f"{path}: a lead needs bank_gate_f positive at every code")
+        raise ParameterError(f"{path}: a phase lead needs bank_gate_f positive at every code")
     if not isinstance(data["corner"], str) or not data["corner"]:
         raise ParameterError(f"{path}: corner must be named")
     return Parameters(**data)

@@ -6,7 +6,7 @@ own capacitance, as in the filter's node equations, so that x = Q / C_t + k u wi
 and k = C / C_t. While the steering switches pass the reference, Q rises by G (V - x) with
 G = 1 / (3R + Ron); otherwise the summing node floats and Q holds.
 
-With a lead R_z between x and the bank's plates, the states are x, the plates' node v and the OTA's
+With a phase lead R_z between x and the bank's plates, the states are x, the plates' node v and the OTA's
 own states instead. c_gate on x and c_bank = c_node - c_gate on v, as in the filter's node equations:
 c_gate dx/dt = G (V - x) - (x - v) / R_z and (c + c_bank) dv/dt - c du/dt = (x - v) / R_z.
 """
@@ -62,7 +62,7 @@ def _matrices(ota, c, c_node, g):
 def _lead_matrices(ota, c, c_node, c_gate, r_lead, g):
     """d/dt [x, v, y] = a [x, v, y] + b V, and the row that gives u from [x, v, y]."""
     if not c_gate > 0:
-        raise ValueError("a lead needs the summing node's own capacitance on the OTA's side")
+        raise ValueError("a phase lead needs the summing node's own capacitance on the OTA's side")
     g_lead = 1 / r_lead
     ota_a, ota_b, ota_c, ota_d = ota_states(ota)
     n = len(ota_b) + 2

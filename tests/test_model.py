@@ -232,7 +232,7 @@ def test_command_reports_and_fails_on_a_garbled_file(tmp_path, capsys):
 # phase lead
 
 def explicit_system(channel, s):
-    """The channel's node equations with each bank's plates as a node of their own behind the lead,
+    """The channel's node equations with each bank's plates as a node of their own behind the phase lead,
     rows x1 to x3, u1 to u3, then the plates v1 to v3."""
     m = np.zeros((9, 9), dtype=complex)
     b = np.zeros(9, dtype=complex)
@@ -290,7 +290,7 @@ def test_lead_matches_the_plates_as_their_own_node():
         s = 2j * math.pi * f
         m, b = explicit_system(channel, s)
         assert -np.linalg.solve(m, b)[5] == pytest.approx(channel.response([f])[0], rel=1e-9)
-        # a lead pair's noise current runs from the summing node to the plates
+        # a phase lead pair's noise current runs from the summing node to the plates
         output = -np.linalg.inv(m)[5]
         for stage in range(3):
             transfer = abs(output[6 + stage] - output[stage])
@@ -310,7 +310,7 @@ def test_lead_at_one_over_wu_leaves_a_pure_integrator():
     freq = np.geomspace(1e5, 50e6, 30)
     assert np.allclose(led.response(freq), ideal.response(freq), rtol=1e-5, atol=0)
     assert not np.allclose(lagging.response(freq), ideal.response(freq), rtol=1e-2, atol=0)
-    # the lag raises the biquad's Q, and what the lead leaves is the shape of the unequal capacitances
+    # the lag raises the biquad's Q, and what the phase lead leaves is the shape of the unequal capacitances
     assert shape_db(led) == pytest.approx(shape_db(ideal), abs=1e-4)
     assert shape_db(lagging) > shape_db(led) + 0.5
 
@@ -322,7 +322,7 @@ def test_replica_lead():
     assert replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12, 1e-3, 0.3e-12) == pytest.approx(plain, rel=1e-7)
     led = replica.ramp(0.7, period, 3 * R, C, slow, 1.5e-12, R / 8, 0.3e-12)
     assert 0.99 * plain < led < plain
-    # an ideal ota holds the summing node, so the lead carries the window's charge untouched
+    # an ideal ota holds the summing node, so the phase lead carries the window's charge untouched
     ideal = 0.7 * period / (3 * R * C)
     assert replica.ramp(0.7, period, 3 * R, C, IDEAL, 1.5e-12, R / 8, 0.3e-12) == pytest.approx(ideal, rel=1e-6)
     with pytest.raises(ValueError):
@@ -423,7 +423,7 @@ def test_budget_systematic_line_after_calibration():
     assert parts["OTA gain and GBW after calibration"] == pytest.approx(
         parts["replica OTA gain and GBW"] + parts["filter OTAs and lead"])
     assert parts["replica OTA gain and GBW"] > 0 > parts["filter OTAs and lead"]
-    # a lead sized for the OTA unmasks the summing nodes' load, so the filter falls further
+    # a phase lead sized for the OTA unmasks the summing nodes' load, so the filter falls further
     led = dataclasses.replace(parameters, r_lead=1 / (2 * math.pi * 110e6 * parameters.bank(code)),
                               bank_gate_f=(0.3e-12,) * 64)
     assert (illtrim.budget(led, code, draws=100)["systematic, replica against filter"].parts["filter OTAs and lead"]

@@ -10,7 +10,7 @@ from model_agreement import lead_size, sampled_header  # noqa: E402
 from trim import BenchError  # noqa: E402
 
 LEAD = """.subckt integrator vdd vss ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5
-xrzp sump platesp vss rppd w=16u l=38.4u b=0 ; a lead
+xrzp sump platesp vss rppd w=16u l=38.4u b=0 ; a phase lead
 xrzn sumn platesn vss rppd w=16u l=38.4u b=0
 xbankp platesp outn b0 b1 b2 b3 b4 b5 vdd vss bank
 xbankn platesn outp b0 b1 b2 b3 b4 b5 vdd vss bank

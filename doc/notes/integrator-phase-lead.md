@@ -1,16 +1,16 @@
-# Integrators' excess phase, the lead resistor and the pad
+# Integrators' excess phase, the phase-lead resistor and the pad
 
 Each integrator's OTA reaches only 85 to 138 MHz of unity-gain frequency (model bench fit at slow_cold and fast_hot), 8 to 14 times the cutoff. Its input then carries vout·s/ωu, which adds two errors. Every resistor on the summing node draws current from it, which adds ΣG/ωu of capacitance (about a third of the bank in the lossy stage). The second-order term is a phase lag, which raises the biquad's Q. Before the change the trim testbench read the response 1.28, 1.51 and 0.99 dB above the ideal third-order Butterworth near 7.5 MHz at tt, slow_cold and fast_hot, and the calibrated cutoff 10.04, 9.75 and 10.18 MHz (whole sign-off run of signoff/illtrim.toml on the 48-unit core). The replica's slow ramp sees neither error, so the cutoff moved with ωu after calibration.
 
 ## Fix
 
-An rppd resistor is placed in series with each bank, between the OTA input (port sump or sumn) and the bank's own net (banksump, banksumn). The bank's admittance becomes sC/(1 + sR_zC), a lead that cancels the lag. The resistor is the unit's length at a wider width, so it follows R over process and temperature, and R_zC follows the calibrated RC. The resistor sits on the summing side, so the bank's tracks and plates are behind it and the OTA input keeps about 0.1 pF of its own wiring.
+An rppd resistor is placed in series with each bank, between the OTA input (port sump or sumn) and the bank's own net (banksump, banksumn). The bank's admittance becomes sC/(1 + sR_zC), a phase lead that cancels the lag. The resistor is the unit's length at a wider width, so it follows R over process and temperature, and R_zC follows the calibrated RC. The resistor sits on the summing side, so the bank's tracks and plates are behind it and the OTA input keeps about 0.1 pF of its own wiring.
 
-The lead uncovers the ΣG/ωu capacitance, and that capacitance differs between the stages (3.6G, 3G and G on the lossy stage, Tow-Thomas A and Tow-Thomas B). A slow OTA then lengthens A's time constant more than B's, which raises the biquad's Q, and a fast one lowers it. A pad across Tow-Thomas B's summing nodes, one rppd of four unit lengths (2R from each node to the common mode), brings B's load to 1.5G. It carries no signal, since both its ends are virtual grounds, and it adds 2 to 3 uVrms of noise.
+The phase lead uncovers the ΣG/ωu capacitance, and that capacitance differs between the stages (3.6G, 3G and G on the lossy stage, Tow-Thomas A and Tow-Thomas B). A slow OTA then lengthens A's time constant more than B's, which raises the biquad's Q, and a fast one lowers it. A pad across Tow-Thomas B's summing nodes, one rppd of four unit lengths (2R from each node to the common mode), brings B's load to 1.5G. It carries no signal, since both its ends are virtual grounds, and it adds 2 to 3 uVrms of noise.
 
 The filter then runs about 19 % below the replica's ideal decision, so the threshold divider moved from k = 27/35 to 40/42 (a quarter-length unit, ten filter units and a quarter-length unit), and the bank's fixed part from 48 to 33 units, which keeps tt near the middle of the code range.
 
-The bank reset switch stays between the OTA input and the output. Across the bank alone, it put the lead into the OTA's unity-gain loop during reset, and the reset case at fast_hot kept 53.3 degrees of margin against 65.6 with the switch at the input (core stability deck of signoff/integrator_iq.toml, cut down to the reset cases, runs not kept). The bank still empties through the lead in 2 to 3 ns.
+The bank reset switch stays between the OTA input and the output. Across the bank alone, it put the phase lead into the OTA's unity-gain loop during reset, and the reset case at fast_hot kept 53.3 degrees of margin against 65.6 with the switch at the input (core stability deck of signoff/integrator_iq.toml, cut down to the reset cases, runs not kept). The bank still empties through the phase lead in 2 to 3 ns.
 
 ## Attempts
 

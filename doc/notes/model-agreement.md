@@ -20,9 +20,9 @@ With the drive pins joined to held outputs instead, as in attempt 2, the same no
 
 ## Phase lead
 
-The drawn core will carry a fixed rppd resistor R_z between each summing node and the plates of its bank, so the bank's plates and their tracks (and the bank's reset switch, as planned) sit on a node of their own behind R_z. In the half circuit the summing node x keeps its own part c_gate (the OTA's input and its wiring), and the plates' node carries c + c_bank, with c_bank = c_node - c_gate. Eliminating the plates' node gives the bank's branch s (c + c_bank) x / (1 + s tau) - s c u / (1 + s tau) with tau = R_z (c + c_bank), and s c_gate stays on the diagonal. The model writes this branch into every stage's node equations and into the replica's state equations. Each lead pair's thermal noise reaches x as a current of 2 · 4kT R_z |s (c + c_bank) / (1 + s tau)|². Without a lead the equations are those of the section above, bit for bit.
+The drawn core will carry a fixed rppd resistor R_z between each summing node and the plates of its bank, so the bank's plates and their tracks (and the bank's reset switch, as planned) sit on a node of their own behind R_z. In the half circuit the summing node x keeps its own part c_gate (the OTA's input and its wiring), and the plates' node carries c + c_bank, with c_bank = c_node - c_gate. Eliminating the plates' node gives the bank's branch s (c + c_bank) x / (1 + s tau) - s c u / (1 + s tau) with tau = R_z (c + c_bank), and s c_gate stays on the diagonal. The model writes this branch into every stage's node equations and into the replica's state equations. Each lead pair's thermal noise reaches x as a current of 2 · 4kT R_z |s (c + c_bank) / (1 + s tau)|². Without a phase lead the equations are those of the section above, bit for bit.
 
-The bench finds the lead in cells/integrator_iq.sp as the rppd that joins sump to the net of the sump/outn bank, and measures the kit's device at that geometry, nominal and as 200 mismatch copies. Where the bank sits on sump, the lead reads as none and the split is not used. The split comes from the bank deck's second core, which reads each summing node at 1 MHz and at 100 MHz. Behind the lead the node reads c_gate + C_t / (1 + (w R_z C_t)²) with C_t = c + c_bank, so the fall between the two frequencies gives C_t, and the bench then takes the bank's feedback capacitance and the node's total back to zero frequency. At 100 MHz the lead hides most of the bank side, so the result depends little on R_z. Without a lead the same node falls by 14 to 92 fF from 1 to 100 MHz at tt, rising with the code (model bench at commit 635cc98).
+The bench finds the phase lead in cells/integrator_iq.sp as the rppd that joins sump to the net of the sump/outn bank, and measures the kit's device at that geometry, nominal and as 200 mismatch copies. Where the bank sits on sump, the phase lead reads as none and the split is not used. The split comes from the bank deck's second core, which reads each summing node at 1 MHz and at 100 MHz. Behind the phase lead the node reads c_gate + C_t / (1 + (w R_z C_t)²) with C_t = c + c_bank, so the fall between the two frequencies gives C_t, and the bench then takes the bank's feedback capacitance and the node's total back to zero frequency. At 100 MHz the phase lead hides most of the bank side, so the result depends little on R_z. Without a phase lead the same node falls by 14 to 92 fF from 1 to 100 MHz at tt, rising with the code (model bench at commit 635cc98).
 
 The split was tried on a copy of the extracted core from the tt run of the model bench at commit 51bbcbe, in which a w=16u l=38.4u rppd (628 ohm) joins each summing node to the bank's plates, switches and reset switch while the tracks stay on the summing node. The filter and the calibration were run by hand at code 30 with that core (runs not kept).
 
@@ -33,9 +33,9 @@ The split was tried on a copy of the extracted core from the tt run of the model
 | noise | 62.6 uVrms | 61.3 uVrms | 61.1 uVrms |
 | replica ramp against no lead, six trials | -0.17 to -0.20 % | -0.17 to -0.20 % | -0.18 to -0.20 % |
 
-The probe is a 0 V source between the lead and the plates. The fitted c_gate (1.13 to 1.23 pF over the codes) reads 0.05 to 0.11 pF below the probed one, because the bit switches add their on-resistance to the lead (the probed tau / C_t is 639 to 679 ohm at 3.2 MHz). A fit at 20 MHz read 0.2 pF low and put the cutoff 1.35 % below the transistors', since the fall there is small against the OTA side's own.
+The probe is a 0 V source between the phase lead and the plates. The fitted c_gate (1.13 to 1.23 pF over the codes) reads 0.05 to 0.11 pF below the probed one, because the bit switches add their on-resistance to the phase lead (the probed tau / C_t is 639 to 679 ohm at 3.2 MHz). A fit at 20 MHz read 0.2 pF low and put the cutoff 1.35 % below the transistors', since the fall there is small against the OTA side's own.
 
-The lead lowers the replica's ramp because the summing node rises by about the reference current times R_z as the window opens, before the OTA answers, and the current through the 3R falls with it. With R_z = R/8 and c_gate = 0.3 pF on the parameters of the last whole sign-off run the model gives 0.19 to 0.30 % at the three corners, which moves no code.
+The phase lead lowers the replica's ramp because the summing node rises by about the reference current times R_z as the window opens, before the OTA answers, and the current through the 3R falls with it. With R_z = R/8 and c_gate = 0.3 pF on the parameters of the last whole sign-off run the model gives 0.19 to 0.30 % at the three corners, which moves no code.
 
 ## Attempts
 
@@ -49,7 +49,7 @@ The lead lowers the replica's ramp because the summing node rises by about the r
 | 5, redrawn array | as 5, on the array with one bank a row and grounded tracks | 2.76 to 2.79 % | 1.65 % | 2.6 to 3.6 % |
 | 6 | summing node's own capacitance per code on the diagonal of every stage and in the replica | 2.24 to 2.27 % | 2.66 to 2.71 % | 0.47 to 0.53 % |
 | 7 | as 6, the OTA's phase advance fitted as a zero | 1.16 to 1.20 % | 1.41 to 1.45 % | 0.20 to 0.26 % |
-| 8 | as 7, with the lead in the node equations and the replica (none drawn yet) | 1.17 to 1.20 % | not run | not run |
+| 8 | as 7, with the phase lead in the node equations and the replica (none drawn yet) | 1.17 to 1.20 % | not run | not run |
 
 Attempt 3 is the figure of the whole sign-off run of signoff/illtrim.toml at commit b403b2f (`signoff run`, extracted core). Attempt 5 met the row in the whole sign-off run that README quotes. On the redrawn array the same model missed it: the tt figure is the model bench at commit 24db928 (`signoff sim signoff/illtrim.toml model --corner tt --samples 0`), and the slow_cold and fast_hot figures are those of the whole sign-off run of the redrawn array. Attempt 6 is the model bench at commit a26e30f, and attempt 7 the model bench at commit 2b5a8de, both with the command of the table above. Attempt 8 is the model bench at tt at commit 635cc98 (`signoff sim signoff/illtrim.toml model --corner tt --samples 0`). Attempts 1, 2 and 4 were evaluated with versions of the bench or the model that were not kept, and they are recorded here by their outcome only.
 
@@ -65,11 +65,11 @@ Attempt 3 is the figure of the whole sign-off run of signoff/illtrim.toml at com
 
 ## Other model figures
 
-The model's input-referred noise (model_noise_uvrms) is 67.3 uVrms at tt, 65.9 uVrms at slow_cold and 69.2 uVrms at fast_hot (model bench at commit 2b5a8de), against 68.2, 66.7 and 70.0 uVrms from the trim testbench at the same commit (`signoff sim signoff/illtrim.toml trim --corner tt,slow_cold,fast_hot --samples 0`), so the model reads 1.1 to 1.3 % low. The OTA's density is fitted as a white floor and a 1/f corner on the ota fixture's 100 kHz and 1 MHz values. The fixture's quiet integrator holds code 0 with a noiseless 100 kohm across each bank, and its summing node's own capacitance raises the noise gain to about 1.35 at 1 MHz and 1.5 at 10 MHz, so the bench refers the fixture's output noise to the OTA's input through that loop before the fit. Without that step the model read 80.5 uVrms at tt with the diagonal in place (model bench at commit 05d42f9). Its image rejection counts R and C mismatch only. With R_z = R/8 the lead pairs' own noise is about 2 % of the output noise power at tt and code 30.
+The model's input-referred noise (model_noise_uvrms) is 67.3 uVrms at tt, 65.9 uVrms at slow_cold and 69.2 uVrms at fast_hot (model bench at commit 2b5a8de), against 68.2, 66.7 and 70.0 uVrms from the trim testbench at the same commit (`signoff sim signoff/illtrim.toml trim --corner tt,slow_cold,fast_hot --samples 0`), so the model reads 1.1 to 1.3 % low. The OTA's density is fitted as a white floor and a 1/f corner on the ota fixture's 100 kHz and 1 MHz values. The fixture's quiet integrator holds code 0 with a noiseless 100 kohm across each bank, and its summing node's own capacitance raises the noise gain to about 1.35 at 1 MHz and 1.5 at 10 MHz, so the bench refers the fixture's output noise to the OTA's input through that loop before the fit. Without that step the model read 80.5 uVrms at tt with the diagonal in place (model bench at commit 05d42f9). Its image rejection counts R and C mismatch only. With R_z = R/8 the phase lead pairs' own noise is about 2 % of the output noise power at tt and code 30.
 
 ## Response shape
 
-model_shape_db is the largest departure of the model's channel at its code from the third-order Butterworth with the same gain at 100 kHz and the same -3 dB point, from 0.1 MHz to that point. The function shape_db in benches/measure.py does the same on a transistor response, and the model bench prints it as shape_db for both channels. Without a lead the model reads 1.30 dB and the transistors 1.28 dB at tt (model bench at commit 635cc98).
+model_shape_db is the largest departure of the model's channel at its code from the third-order Butterworth with the same gain at 100 kHz and the same -3 dB point, from 0.1 MHz to that point. The function shape_db in benches/measure.py does the same on a transistor response, and the model bench prints it as shape_db for both channels. Without a phase lead the model reads 1.30 dB and the transistors 1.28 dB at tt (model bench at commit 635cc98).
 
 ## Cutoff budget
 
@@ -79,7 +79,7 @@ The model prints its cutoff budget line by line, in percent of 10 MHz. Random pa
 |---|---|
 | code step | from the decision, 3k / (2 pi T), to one step above it at the code of an ideal search, and where that code lies |
 | random, 3 sigma | comparator offset after auto-zero (the measured offset as the mean, and as sigma the bound of the comparator's mismatch row), replica OTA offset over V_ref, replica against filter R and C, kT/C and 3R noise |
-| systematic, replica against filter | replica OTA gain and GBW, the filter's OTAs and lead against ideal OTAs without a lead, their product after calibration, steering switch resistance |
+| systematic, replica against filter | replica OTA gain and GBW, the filter's OTAs and lead against ideal OTAs without a phase lead, their product after calibration, steering switch resistance |
 | window, divider, reference, charge injection | divider mismatch from the divider's units, counted in quarter lengths (DIVIDER_UNITS); window width and charge injection are not in the model, and the reference cancels against k V_ref |
 | sum | the lines' lows and highs added, against ±4 % (specification) and ±2.5 % (project) |
 
