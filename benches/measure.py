@@ -77,9 +77,9 @@ def f3db(freq, h, reference=100e3):
     return 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
 
 
-def shape_db(freq, h, reference=100e3, low=0.1e6):
-    """Largest departure in dB, from `low` to the -3 dB point, from the third-order Butterworth of the
-    same gain at `reference` and the same -3 dB point."""
+def shape_departure_db(freq, h, reference=100e3, low=0.1e6):
+    """Frequencies from `low` to the -3 dB point and the response's departure there, in dB, from the
+    third-order Butterworth of the same gain at `reference` and the same -3 dB point."""
     freq, h = _series(freq, h, "shape_db")
     h = np.asarray(h, dtype=complex)
     cutoff = f3db(freq, h, reference)
@@ -90,8 +90,12 @@ def shape_db(freq, h, reference=100e3, low=0.1e6):
         raise MeasureError("shape_db: no point between the lower edge and the -3 dB point")
     corner = (cutoff ** 6 - 2 * reference ** 6) ** (1 / 6)
     ideal = 10 * np.log10((1 + (reference / corner) ** 6) / (1 + (freq[band] / corner) ** 6))
-    departure = 20 * np.log10(np.abs(h[band])) - gain_db(freq, h, reference) - ideal
-    return float(np.max(np.abs(departure)))
+    return freq[band], 20 * np.log10(np.abs(h[band])) - gain_db(freq, h, reference) - ideal
+
+
+def shape_db(freq, h, reference=100e3, low=0.1e6):
+    """Largest departure of the response from its ideal Butterworth, as shape_departure_db gives it."""
+    return float(np.max(np.abs(shape_departure_db(freq, h, reference, low)[1])))
 
 
 def image_rejection_db(response):

@@ -46,38 +46,15 @@ def size(cell, instance):
     return found.group(1)
 
 
-def lead_size(text):
-    """Geometry of the rppd that joins sump to the plates of the sump/outn bank in the integrator of
-    `text`, or None where the bank sits on sump itself."""
-    found = re.search(r"^\.subckt\s+integrator\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not found:
-        raise BenchError("cells/integrator_iq.sp has no subcircuit integrator")
-    body = found.group(0)
-    bank_line = re.search(r"^x\S+\s+(\S+)\s+outn\s.*\bbank\s*(;.*)?$", body, re.IGNORECASE | re.MULTILINE)
-    if not bank_line:
-        raise BenchError("cells/integrator_iq.sp has no bank between a summing net and outn")
-    plates = bank_line.group(1)
-    if plates == "sump":
-        return None
-    for line in body.splitlines():
-        fields = line.split(";")[0].split()
-        if (len(fields) > 4 and fields[0].lower().startswith("x") and fields[4] == "rppd"
-                and {fields[1], fields[2]} == {"sump", plates}):
-            return " ".join(field for field in fields[5:] if re.match(r"(w|l|ng)=", field, re.IGNORECASE))
-    raise BenchError(f"cells/integrator_iq.sp puts the sump/outn bank on {plates} with no rppd from sump")
-
-
 def devices(decks, work):
     """Unit R, input R, feedback R and unit C, nominal and as many drawn copies, and the replica's
     forward switch."""
     unit, input_size, feedback_size = (size("filter_iq.sp", name) for name in ("xr2p", "xrinp", "xrfp"))
     cap = size("bank.sp", "xcf0")
     switch_size = size("replica.sp", "xmfp")
-    lead = lead_size((ROOT / "cells" / "integrator_iq.sp").read_text())
+    lead = size("integrator_iq.sp", "xrleadp")
     lines = ["vhi hi 0 0.7", "vac ac 0 dc 0.65 ac 1"]
-    copies = {"unit": unit, "input": input_size, "feedback": feedback_size}
-    if lead:
-        copies["lead"] = lead
+    copies = {"unit": unit, "input": input_size, "feedback": feedback_size, "lead": lead}
     for name, geometry in copies.items():
         for index in range(MISMATCH_COPIES):
             lines.append(f"x{name}{index} hi {name}{index} 0 rppd {geometry} b=0")
@@ -124,18 +101,19 @@ xcap ac cap cap_cmim {cap}
 vscap cap 0 0
 xswitch sw 0 swd vcm sg13_lv_pmos {switch_size}
 vsswitch swd 0 0.645
-{f"xlead hi lead 0 rppd {lead} b=0{chr(10)}vslead lead 0 0.6" if lead else ""}
+xlead hi lead 0 rppd {lead} b=0
+vslead lead 0 0.6
 .control
 set num_threads=1
 dc vhi 0.7 0.7 0.1
-wrdata nominal_r.txt i(vsunit) i(vsinput) i(vsfeedback) i(vsswitch){" i(vslead)" if lead else ""}
+wrdata nominal_r.txt i(vsunit) i(vsinput) i(vsfeedback) i(vsswitch) i(vslead)
 ac lin 1 1meg 1meg
 wrdata nominal_c.txt imag(i(vscap))
 .endc
 .end
 """
     run(work, "nominal", deck)
-    unit_i, input_i, feedback_i, switch_i, *lead_i = read_single(work / "nominal_r.txt", 5 if lead else 4)
+    unit_i, input_i, feedback_i, switch_i, lead_i = read_single(work / "nominal_r.txt", 5)
     unit_c = abs(read_single(work / "nominal_c.txt", 1, frequency=True)[0]) / (2 * math.pi * 1e6)
     return {
         "r_unit": 0.1 / abs(unit_i), "r_unit_sigma": float(np.std(drawn["unit"], ddof=1)),
@@ -143,8 +121,7 @@ wrdata nominal_c.txt imag(i(vscap))
         "r_feedback": 0.1 / abs(feedback_i), "r_feedback_sigma": float(np.std(drawn["feedback"], ddof=1)),
         "c_unit": unit_c, "c_unit_sigma": float(np.std(caps, ddof=1)),
         "r_switch": 0.01 / abs(switch_i),
-        "r_lead": 0.1 / abs(lead_i[0]) if lead else 0.0,
-        "r_lead_sigma": float(np.std(drawn["lead"], ddof=1)) if lead else 0.0,
+        "r_lead": 0.1 / abs(lead_i), "r_lead_sigma": float(np.std(drawn["lead"], ddof=1)),
     }
 
 
@@ -209,8 +186,6 @@ def bank(decks, work, r_lead):
     banks = read_bank(work / "bank.txt", CODES)
     feedback, node = banks["sump_outn"], banks["sump_node"]
     frequencies = node_frequencies()
-    if not r_lead:
-        return [float(value) for value in feedback], [float(value) for value in node], [0.0] * CODES
     banks_f, nodes_f, gates_f = [], [], []
     for code in range(CODES):
         try:
@@ -345,14 +320,11 @@ def main():
     print(f"ota_gbw_mhz = {values['ota_gbw_hz'] / 1e6:.6g}")
     print(f"ota second pole {values['ota_second_pole_hz'] / 1e6:.6g} MHz, zero {values['ota_zero_hz'] / 1e6:.6g} MHz")
     print(f"ota offset sigma {values['ota_offset_sigma_v'] * 1e3:.3g} mV over seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]}")
-    if values["r_lead"]:
-        gate = np.array(values["bank_gate_f"])
-        side = np.array(values["bank_node_f"]) - np.array(values["bank_f"]) - gate
-        print(f"lead {values['r_lead']:.6g} ohm, sigma {values['r_lead_sigma']:.3g} ohm")
-        print(f"summing node on the ota's side of the phase lead: {gate.min() * 1e12:.3f} to {gate.max() * 1e12:.3f} pF, "
-              f"on the bank's side beyond the bank: {side.min() * 1e12:.3f} to {side.max() * 1e12:.3f} pF")
-    else:
-        print("no lead between the summing node and the bank in cells/integrator_iq.sp")
+    gate = np.array(values["bank_gate_f"])
+    side = np.array(values["bank_node_f"]) - np.array(values["bank_f"]) - gate
+    print(f"lead {values['r_lead']:.6g} ohm, sigma {values['r_lead_sigma']:.3g} ohm")
+    print(f"summing node on the ota's side of the phase lead: {gate.min() * 1e12:.3f} to {gate.max() * 1e12:.3f} pF, "
+          f"on the bank's side beyond the bank: {side.min() * 1e12:.3f} to {side.max() * 1e12:.3f} pF")
     banks = read_bank(work / "bank.txt", CODES)
     fall = banks["sump_node"] - banks["sump_node_hf"]
     low, high = node_frequencies()

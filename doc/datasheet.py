@@ -18,8 +18,8 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (MeasureError, bit_trials, f3db, gain_db, read_figures, read_table,  # noqa: E402
-                     rising_edges, share_at_least)
+from measure import (MeasureError, bit_trials, gain_db, read_figures, read_table,  # noqa: E402
+                     rising_edges, shape_departure_db, share_at_least)
 
 SCRIPT = "doc/datasheet.py"
 TABLES = "tables.rst"
@@ -197,8 +197,8 @@ def save(figure, path, run, what):
     plt.close(figure)
 
 
-def butterworth_db(freq, cutoff=CUTOFF_HZ):
-    return -10 * np.log10(1 + (np.asarray(freq) / cutoff) ** 6)
+def butterworth_db(freq):
+    return -10 * np.log10(1 + (np.asarray(freq) / CUTOFF_HZ) ** 6)
 
 
 def read_responses(run, corners):
@@ -219,10 +219,8 @@ def response_curve(run, responses, path):
         magnitude = 20 * np.log10(np.abs(h))
         top.semilogx(freq[band] / 1e6, magnitude[band], label=corner)
         # against the ideal of the corner's own -3 dB point, as the shape row judges it
-        cutoff = f3db(freq, h, REFERENCE_HZ)
-        passband = (freq >= 1e5) & (freq <= cutoff)
-        error = magnitude - gain_db(freq, h, REFERENCE_HZ) - butterworth_db(freq, cutoff)
-        bottom.semilogx(freq[passband] / 1e6, error[passband], label=corner)
+        passband, departure = shape_departure_db(freq, h, REFERENCE_HZ)
+        bottom.semilogx(passband / 1e6, departure, label=corner)
     top.set_ylabel("gain (dB)")
     top.set_ylim(reference - 60, reference + 5)
     top.legend()

@@ -127,9 +127,9 @@ The resistors have a row of their own between the OTA's second stage and its inp
 the reset switch sits under the pair. The OTA's input therefore needs only a short lane trunk
 and four short channel tracks, and the spine trunk and the array's tracks hang on the bank
 node. Each OTA input carries 33 to 42 fF of wiring to vss (89 to 111 fF in all) and each bank
-node 157 to 165 fF (448 to 460 fF in all), in the netlist of the run named under Devices. Each
-resistor's body carries about 48 fF to vss at 13.5 um (57 fF at 16 um), which the folding step
-below splits between its two ends.
+node 157 to 165 fF (448 to 460 fF in all), in the netlist of the run named under Devices. At 16 um wide each resistor's body carried 57 fF to vss, which the folding step below
+splits between its two ends. At 13.5 um that figure scales with the area and was not read
+again.
 
 The reset switch joins each OTA input to its output, as it did before the phase lead. Across the
 bank alone it put the phase lead into the OTA's unity-gain loop during reset, and reset0 read 53.3

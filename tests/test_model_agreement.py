@@ -6,36 +6,13 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_agreement import lead_size, sampled_header  # noqa: E402
+from model_agreement import sampled_header, size  # noqa: E402
 from trim import BenchError  # noqa: E402
 
-LEAD = """.subckt integrator vdd vss ibias vcm sump sumn drivep driven outp outn rst b0 b1 b2 b3 b4 b5
-xrzp sump platesp vss rppd w=16u l=38.4u b=0 ; a phase lead
-xrzn sumn platesn vss rppd w=16u l=38.4u b=0
-xbankp platesp outn b0 b1 b2 b3 b4 b5 vdd vss bank
-xbankn platesn outp b0 b1 b2 b3 b4 b5 vdd vss bank
-.ends
-"""
-
-
-def test_drawn_cell_lead_geometry():
-    assert lead_size((ROOT / "cells" / "integrator_iq.sp").read_text()) == "w=13.5u l=38.4u"
-
-
-def test_lead_geometry_read_from_the_cell():
-    assert lead_size(LEAD) == "w=16u l=38.4u"
-    assert lead_size(LEAD.replace("xrzp sump platesp", "xrzp platesp sump")) == "w=16u l=38.4u"
-
-
-@pytest.mark.parametrize("text", [
-    LEAD.replace("xrzp sump platesp vss rppd", "xrzp sump platesp vss rhigh"),
-    LEAD.replace("xrzp sump platesp", "xrzp sumn platesp"),
-    LEAD.replace(".subckt integrator ", ".subckt other "),
-    LEAD.replace("xbankp platesp outn", "xbankp platesp outp"),
-])
-def test_a_bank_off_sump_without_its_lead_fails(text):
+def test_lead_geometry_read_from_the_drawn_cell():
+    assert size("integrator_iq.sp", "xrleadp") == "w=13.5u l=38.4u"
     with pytest.raises(BenchError):
-        lead_size(text)
+        size("integrator_iq.sp", "xrleadz")
 
 
 HEADER = """* tt

@@ -20,3 +20,7 @@ The figures of attempts 1 and 2 are sums of the coupling capacitors in the netli
 Wiring on the summing nodes and the old array's plate couplings had moved the extracted core's codes to 15 at tt and 3 at slow_cold. The redrawn array also lost most of that coupling, which lowered every code's capacitance. The fixed part went from 58 to 48 units a bank to bring tt near mid-range, and each bank keeps 10 of its 121 places as grounded dummies. The trim testbench then calibrates to 30 at tt, 16 at slow_cold and 48 at fast_hot, with the cutoff at 10.04, 9.75 and 10.18 MHz (`signoff sim signoff/illtrim.toml trim --samples 0` at each corner, extracted core).
 
 The grounded tracks add capacitance to the summing nodes. The input-referred noise at tt rose from 66.4 to 68.2 uVrms in the same trim runs, and the extracted core keeps 66.8 degrees of differential phase margin at fast_hot (`signoff sim signoff/integrator_iq.toml stability --corner fast_hot`, configuration integrator_iq, kind analog), against 68.0 before.
+
+## The 33-unit fixed part
+
+With the phase lead the fixed part went from 48 to 33 units a bank. An odd count cannot be built from point-symmetric pairs alone, so the centre pair nearest bit 0 gives one unit to each bank, as bit 0 does, and bank n's own nearest pair holds two dummies. The array deals its outer pairs by quota, and a tie first went to the fixed part ahead of the dummies: the step from code 31 to 32 then fell to 0.51 units and DNL rose to 0.49 LSB at fast_hot. With the dummies on the outermost pairs instead, DNL reached 0.62 LSB. A tie now goes to the bits, then the dummies, then the fixed part, which gives DNL 0.25 to 0.36 LSB and INL 0.38 to 0.48 LSB over the corners (bank testbench, whole sign-off run of signoff/illtrim.toml). The first two figures are from the bank testbench at fast_hot on drawings that were not kept.

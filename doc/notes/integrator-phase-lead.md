@@ -1,6 +1,6 @@
 # Integrators' excess phase, the phase-lead resistor and the pad
 
-Each integrator's OTA reaches only 85 to 138 MHz of unity-gain frequency (model bench fit at slow_cold and fast_hot), 8 to 14 times the cutoff. Its input then carries vout·s/ωu, which adds two errors. Every resistor on the summing node draws current from it, which adds ΣG/ωu of capacitance (about a third of the bank in the lossy stage). The second-order term is a phase lag, which raises the biquad's Q. Before the change the trim testbench read the response 1.28, 1.51 and 0.99 dB above the ideal third-order Butterworth near 7.5 MHz at tt, slow_cold and fast_hot, and the calibrated cutoff 10.04, 9.75 and 10.18 MHz (whole sign-off run of signoff/illtrim.toml on the 48-unit core). The replica's slow ramp sees neither error, so the cutoff moved with ωu after calibration.
+Each integrator's OTA reaches only 85 to 138 MHz of unity-gain frequency (model bench fit at slow_cold and fast_hot, whole sign-off run), 8 to 14 times the cutoff. Its input then carries vout·s/ωu, which adds two errors. Every resistor on the summing node draws current from it, which adds ΣG/ωu of capacitance (about a third of the bank in the lossy stage). The second-order term is a phase lag, which raises the biquad's Q. Before the change the trim testbench read the response 1.28, 1.51 and 0.99 dB above the ideal third-order Butterworth near 7.5 MHz at tt, slow_cold and fast_hot, and the calibrated cutoff 10.04, 9.75 and 10.18 MHz (whole sign-off run of signoff/illtrim.toml on the 48-unit core). The replica's slow ramp sees neither error, so the cutoff moved with ωu after calibration.
 
 ## Fix
 
@@ -33,7 +33,7 @@ k was moved each time by the shift that the previous run measured, with the ramp
 
 ## What is left
 
-The remaining spread over the corners comes from the spread of ωu after calibration. The model with slow_cold's parameters and only its GBW set to tt's gives a shape of 0.06 dB and a cutoff of 9.99 MHz, against 0.39 dB and 10.11 MHz (`python3 -m model` on the model bench's parameters of the previous whole sign-off run, with the bank tables of the bank testbench on the 33-unit core, R_z = R/7.96 and k = 34/38). The OTA's gm follows the bias cell's rppd resistor and its Miller capacitor is cap_cmim, so ωu follows 1/(R·C_unit) over process. After calibration R·C_bank is fixed, so ωu·RC_bank goes as the number of units that the code holds, 50 at slow_cold against 77 at fast_hot.
+The remaining spread over the corners comes from the spread of ωu after calibration. The model's calibrated channel (model/illtrim.py) on the model bench's parameters of the whole sign-off run gives a shape of 0.184 dB at slow_cold and 0.265 dB at fast_hot, and 0.125 and 0.123 dB with only the OTA's GBW set to tt's 110.5 MHz, against 0.130 dB at tt. The OTA's gm follows the bias cell's rppd resistor and its Miller capacitor is cap_cmim, so ωu follows 1/(R·C_unit) over process. After calibration R·C_bank is fixed, so ωu·RC_bank goes as the number of units that the code holds, 50 at slow_cold against 77 at fast_hot.
 
 Neither way of reducing that spread in the plan was built:
 - A Miller capacitor switched with the code would have to follow every bit. One that follows the top bits alone steps at the carries, and the filter's cutoff would step with it while the replica's ramp does not. A capacitor that follows the whole code and keeps today's 1.8 pF at fast_hot's code holds 33/77 of it at code 0, and the stability testbench judges code 0 at fast_hot, where the margin is now about 65 degrees.

@@ -22,7 +22,7 @@ With the drive pins joined to held outputs instead, as in attempt 2, the same no
 
 The drawn core will carry a fixed rppd resistor R_z between each summing node and the plates of its bank, so the bank's plates and their tracks (and the bank's reset switch, as planned) sit on a node of their own behind R_z. In the half circuit the summing node x keeps its own part c_gate (the OTA's input and its wiring), and the plates' node carries c + c_bank, with c_bank = c_node - c_gate. Eliminating the plates' node gives the bank's branch s (c + c_bank) x / (1 + s tau) - s c u / (1 + s tau) with tau = R_z (c + c_bank), and s c_gate stays on the diagonal. The model writes this branch into every stage's node equations and into the replica's state equations. Each lead pair's thermal noise reaches x as a current of 2 · 4kT R_z |s (c + c_bank) / (1 + s tau)|². Without a phase lead the equations are those of the section above, bit for bit.
 
-The bench finds the phase lead in cells/integrator_iq.sp as the rppd that joins sump to the net of the sump/outn bank, and measures the kit's device at that geometry, nominal and as 200 mismatch copies. Where the bank sits on sump, the phase lead reads as none and the split is not used. The split comes from the bank deck's second core, which reads each summing node at 1 MHz and at 100 MHz. Behind the phase lead the node reads c_gate + C_t / (1 + (w R_z C_t)²) with C_t = c + c_bank, so the fall between the two frequencies gives C_t, and the bench then takes the bank's feedback capacitance and the node's total back to zero frequency. At 100 MHz the phase lead hides most of the bank side, so the result depends little on R_z. Without a phase lead the same node falls by 14 to 92 fF from 1 to 100 MHz at tt, rising with the code (model bench at commit 635cc98).
+The bench reads the phase lead's geometry from cells/integrator_iq.sp (xrleadp), as it reads every other device's, and measures the kit's device at that geometry, nominal and as 200 mismatch copies. The split comes from the bank deck's second core, which reads each summing node at 1 MHz and at 100 MHz. Behind the phase lead the node reads c_gate + C_t / (1 + (w R_z C_t)²) with C_t = c + c_bank, so the fall between the two frequencies gives C_t, and the bench then takes the bank's feedback capacitance and the node's total back to zero frequency. At 100 MHz the phase lead hides most of the bank side, so the result depends little on R_z. Without a phase lead the same node falls by 14 to 92 fF from 1 to 100 MHz at tt, rising with the code (model bench at commit 635cc98).
 
 The split was tried on a copy of the extracted core from the tt run of the model bench at commit 51bbcbe, in which a w=16u l=38.4u rppd (628 ohm) joins each summing node to the bank's plates, switches and reset switch while the tracks stay on the summing node. The filter and the calibration were run by hand at code 30 with that core (runs not kept).
 
