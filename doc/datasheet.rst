@@ -104,7 +104,8 @@ Operating conditions
      - from the tuner's reference
    * - refp, refn
      - vcm ± 0.35 V
-     - 0.70 V differential
+     - 0.70 V differential, each driven through 50 ohm or less, as in the testbenches. A
+       higher source resistance lowers the calibrated cutoff.
    * - clk
      - 27 MHz
      - sets the cutoff through the calibration
@@ -177,9 +178,10 @@ dummy. Its 3R input resistors stay on refp and refn at all times. PMOS switches 
 nodes steer their current forward, crossed or into vcm, so the reference load never changes.
 After one clock period the replica's differential ramp is V_ref·T/(3R·C(code)). The comparator
 compares it with a threshold taken from the same reference through an rppd divider
-(k = 40/42), so the decision depends only on RC against the clock period. A ramp above the
-threshold means that RC is short, and the bit under trial is kept. The search therefore ends
-on the largest code whose ramp still exceeds the threshold.
+(k = 40/42), so, with refp and refn driven as in Operating conditions, the decision depends
+only on RC against the clock period. A ramp above the threshold means that RC is short, and
+the bit under trial is kept. The search therefore ends on the largest code whose ramp still
+exceeds the threshold.
 
 The threshold lies 23 % above the ideal ramp of a 10 MHz RC. Each filter integrator's OTA
 puts vout·s/ωu on its summing node, and every resistor there draws current from it, which adds

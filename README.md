@@ -124,7 +124,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the logic's flow.
 | inp_i, inn_i, inp_q, inn_q | in | differential inputs, common mode at vcm, 50 ohm source a side |
 | outp_i, outn_i, outp_q, outn_q | out | differential outputs, 0.8 Vpp full scale, for 1 pF a side and 20 kohm differential |
 | vcm | in | 0.65 V common-mode reference |
-| refp, refn | in | vcm ± 0.35 V calibration reference |
+| refp, refn | in | vcm ± 0.35 V calibration reference, 50 ohm source a side |
 | clk | in | 27 MHz |
 | rst_n | in | asynchronous reset, active low; calibration starts at its release |
 | done | out | high once the code is loaded into the filter banks |
