@@ -317,7 +317,7 @@ Third round
 The first release was read as built, with its sign-off run, datasheet plots and model, and
 the plan for the second release was read against it by hand calculation and the model's own
 equations. D17 to D21 are covered by this release, D18 in part, and D25, found after it, by
-the documents. The others stay open for the later parts of the second release.
+the datasheet and README. The others stay open for the later parts of the second release.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +406,6 @@ the documents. The others stay open for the later parts of the second release.
      - The documents named no source for refp and refn, yet the decision's ratio holds only
        for a stiff reference.
      - minor
-     - Datasheet and Ports table give 50 ohm or less a side.
+     - Operating conditions and the Ports table state the 50 ohm source a side.
      - documents only
      - closed
